@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# kit.py                process kit paths, models and corners
+# ----------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+
+class KitError(Exception):
+    pass
+
+
+# ============================================================================
+# Corners
+# ============================================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    passive: str
+    avdd: float
+    dvdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ":  Corner("typ",  "tt", "typ", 3.3, 1.2,   27),
+    "slow": Corner("slow", "ss", "wcs", 3.0, 1.08, 125),
+    "fast": Corner("fast", "ff", "bcs", 3.6, 1.32, -40),
+    "hot":  Corner("hot",  "ff", "bcs", 3.6, 1.32, 125),
+}
+
+# slow MOS and passives at the cold end of the range, design-review finding 5
+CROSSINGS = {
+    "slow_cold": Corner("slow_cold", "ss", "wcs", 3.0, 1.08, -40),
+}
+
+
+# ============================================================================
+# Kit
+# ============================================================================
+
+class Kit:
+    def __init__(self, name):
+        if name not in KITS:
+            raise KitError(f"unknown process kit '{name}': kutsize knows only "
+                           + ", ".join(KITS))
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        self.name = name
+        self.root = Path(root) / name
+        if not self.root.is_dir():
+            raise KitError(f"process kit '{name}' is not installed under {root}")
+        self.tech = self.root / "libs.tech"
+        self.models = self.tech / "ngspice" / "models"
+        self.osdi = self.tech / "ngspice" / "osdi"
+        self.klayout = self.tech / "klayout"
+
+    def spiceinit(self):
+        lines = ["set ngbehavior=hsa", "set num_threads=1"]
+        for model in ("psp103.osdi", "r3_cmc.osdi"):
+            lines.append(f"osdi '{self.osdi / model}'")
+        return "\n".join(lines) + "\n"
+
+    def model_lines(self, corner, mismatch=False):
+        suffix = "_mismatch" if mismatch else ""
+        libs = [("cornerMOShv.lib", f"mos_{corner.mos}"),
+                ("cornerMOSlv.lib", f"mos_{corner.mos}"),
+                ("cornerHBT.lib",   f"hbt_{corner.passive}"),
+                ("cornerRES.lib",   f"res_{corner.passive}"),
+                ("cornerCAP.lib",   f"cap_{corner.passive}")]
+        return [f".lib {self.models / name} {section}{suffix}"
+                for name, section in libs]
+
+    def corner(self, name):
+        table = {**CORNERS, **CROSSINGS}
+        if name not in table:
+            raise KitError(f"unknown corner '{name}'")
+        return table[name]

@@ -1,0 +1,157 @@
+# ----------------------------------------------------------------------------
+# draw.py               layers, kit PCells, wires, vias and pins
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+
+import klayout.db as db
+
+from kutsize.kit import Kit
+
+DBU = 0.001
+
+# ============================================================================
+# Layers
+# ============================================================================
+
+LAYERS = {
+    "Activ":    (1, 0),
+    "GatPoly":  (5, 0),
+    "Cont":     (6, 0),
+    "nSD":      (7, 0),
+    "Metal1":   (8, 0),
+    "Metal2":   (10, 0),
+    "pSD":      (14, 0),
+    "Via1":     (19, 0),
+    "Via2":     (29, 0),
+    "Metal3":   (30, 0),
+    "Via3":     (49, 0),
+    "Metal4":   (50, 0),
+    "Substrate": (40, 0),
+    "prBoundary": (189, 4),
+}
+
+PIN = 2
+TEXT = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIAS = ["Via1", "Via2", "Via3"]
+
+# widths and spaces that the routing keeps, at or above the kit's minimum
+WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20}
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_ENCLOSURE = 0.05
+MIN_AREA = 0.144
+
+
+# ============================================================================
+# Kit PCells
+# ============================================================================
+
+def load_pcells(kit):
+    base = kit.klayout / "python"
+    for path in (base, base / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise RuntimeError("the kit's PCell library SG13_dev did not load")
+    return library
+
+
+class Drawing:
+    def __init__(self, kit=None):
+        self.kit = kit or Kit("ihp-sg13g2")
+        load_pcells(self.kit)
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.pcells = {}
+
+    def layer(self, name, purpose=0):
+        number, _ = LAYERS[name]
+        return self.layout.layer(number, purpose)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            values = {k: v for k, v in params.items()}
+            cell = self.layout.create_cell(name, "SG13_dev", values)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} did not build with {params}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def cell(self, name):
+        return self.layout.create_cell(name)
+
+    def write(self, cell, path):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.select_cell(cell.cell_index())
+        self.layout.write(str(path), options)
+
+
+# ============================================================================
+# Geometry
+# ============================================================================
+
+def box(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def place(cell, child, x, y, rotation=0, mirror=False):
+    trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+    return cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+
+def rect(drawing, cell, layer, shape):
+    cell.shapes(drawing.layer(layer)).insert(shape)
+
+
+def pins_of(drawing, instance, layer="Metal1"):
+    """Pin boxes of a placed PCell, in the parent's coordinates."""
+    number, _ = LAYERS[layer]
+    index = drawing.layout.layer(number, PIN)
+    child = drawing.layout.cell(instance.cell_index)
+    boxes = [shape.dbox.transformed(instance.dcplx_trans)
+             for shape in child.shapes(index).each()]
+    return sorted(boxes, key=lambda b: (round(b.center().y, 3), round(b.center().x, 3)))
+
+
+def via(drawing, cell, bottom, top, center, columns=1, rows=1):
+    """A via stack between two metals, each metal enclosing every cut."""
+    low = METALS.index(bottom)
+    high = METALS.index(top)
+    pitch = VIA_SIZE + VIA_SPACE
+    width = columns * pitch - VIA_SPACE
+    height = rows * pitch - VIA_SPACE
+    x0 = center.x - width / 2
+    y0 = center.y - height / 2
+    for level in range(low, high):
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                rect(drawing, cell, VIAS[level], box(x, y, x + VIA_SIZE, y + VIA_SIZE))
+    pad = box(x0 - VIA_ENCLOSURE, y0 - VIA_ENCLOSURE,
+              x0 + width + VIA_ENCLOSURE, y0 + height + VIA_ENCLOSURE)
+    if pad.area() < MIN_AREA:
+        grow = (MIN_AREA / pad.height() - pad.width()) / 2
+        grow = math.ceil(grow / 0.005) * 0.005
+        pad = box(pad.left - grow, pad.bottom, pad.right + grow, pad.top)
+    for level in range(low, high + 1):
+        rect(drawing, cell, METALS[level], pad)
+    return pad
+
+
+def label(drawing, cell, layer, shape, text):
+    """A port: pin shape and text on the metal, in the top cell."""
+    number, _ = LAYERS[layer]
+    cell.shapes(drawing.layout.layer(number, PIN)).insert(shape)
+    position = db.DTrans(shape.center().x, shape.center().y)
+    cell.shapes(drawing.layout.layer(number, TEXT)).insert(db.DText(text, position))

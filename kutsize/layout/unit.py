@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# unit.py               dac6_unit tile, two npn13G2 on rppd
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from kutsize.layout.draw import box, label, pins_of, place, rect, via
+
+# ============================================================================
+# Tile geometry, um
+# ============================================================================
+
+MARGIN        = 0.10    # tile edge to npn13G2 outline
+GAP           = 0.40    # between the two npn13G2 outlines
+NPN_HALF_X    = 3.35    # npn13G2 PCell outline about its emitter
+NPN_BELOW     = 3.33
+NPN_ABOVE     = 3.78
+NPN_Y         = 4.00    # emitter centre above the tile bottom
+RAIL          = (0.05, 0.55)
+TAP           = 0.10    # ptap1 strip bottom
+SEGMENTS      = 4
+SEGMENT_L     = 9.42    # rppd body per segment, 4 x 9.42 um gives 19.7 kohm
+SEGMENT_W     = 0.50
+SEGMENT_PITCH = 1.40
+SEGMENT_Y     = 8.20    # first segment's outline bottom
+HEAD          = 0.61    # rppd outline beyond the body at each end
+VSS_X         = (13.30, 13.60)
+
+WIDTH  = 2 * MARGIN + 4 * NPN_HALF_X + GAP
+HEIGHT = SEGMENT_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 0.90 + 0.20
+
+
+def draw_unit(drawing, name="dac6_unit"):
+    cell = drawing.cell(name)
+    npn = drawing.pcell("npn13G2", Nx=1)
+    ptap = drawing.pcell("ptap1", w=f"{WIDTH - 2 * MARGIN - 0.4:.2f}u", l="0.4u")
+    segment = drawing.pcell("rppd", w=f"{SEGMENT_W}u", l=f"{SEGMENT_L}u")
+
+    # substrate ties and VSS rail
+    place(cell, ptap, MARGIN + 0.2, TAP)
+    rail = box(0, RAIL[0], WIDTH, RAIL[1])
+    rect(drawing, cell, "Metal1", rail)
+    rect(drawing, cell, "pSD", box(MARGIN, TAP, WIDTH - MARGIN, NPN_Y - NPN_BELOW + 0.1))
+
+    # npn13G2 pair
+    centres = [MARGIN + NPN_HALF_X, MARGIN + 3 * NPN_HALF_X + GAP]
+    for x in centres:
+        place(cell, npn, x, NPN_Y)
+
+    # bases on a Metal2 rail across the tile
+    base_rail = box(0, NPN_Y - 1.26, WIDTH, NPN_Y - 1.03)
+    rect(drawing, cell, "Metal2", base_rail)
+    for x in centres:
+        for offset in (-0.5, 0.0, 0.5):
+            centre = db.DPoint(x + offset, NPN_Y - 1.145)
+            cut = box(centre.x - 0.095, centre.y - 0.095, centre.x + 0.095, centre.y + 0.095)
+            rect(drawing, cell, "Via1", cut)
+
+    # collectors joined on Metal1, brought up to Metal3
+    rect(drawing, cell, "Metal1", box(centres[0], NPN_Y + 1.01, centres[1], NPN_Y + 1.25))
+    collector = via(drawing, cell, "Metal1", "Metal3", db.DPoint(WIDTH / 2, NPN_Y + 1.13))
+
+    # rppd segments, turned to run along x
+    start = (WIDTH - SEGMENT_L - 2 * HEAD) / 2
+    heads = []
+    for index in range(SEGMENTS):
+        y = SEGMENT_Y + 0.2 + index * SEGMENT_PITCH
+        instance = place(cell, segment, start + SEGMENT_L + HEAD, y, rotation=90)
+        pads = sorted(pins_of(drawing, instance), key=lambda b: b.center().x)
+        heads.append(pads)
+
+    # serpentine straps, left ends then right ends
+    for index in range(SEGMENTS - 1):
+        side = 0 if index % 2 == 0 else 1
+        lower = heads[index][side]
+        upper = heads[index + 1][side]
+        rect(drawing, cell, "Metal1", box(lower.left, lower.bottom, upper.right, upper.top))
+
+    # emitters on Metal2 to the first segment
+    first = heads[0][1]
+    for x in centres:
+        rect(drawing, cell, "Metal2", box(x - 0.3, NPN_Y, x + 0.3, first.center().y + 0.15))
+    rect(drawing, cell, "Metal2", box(centres[0] - 0.3, first.center().y - 0.15,
+                                      first.right, first.center().y + 0.15))
+    centre = first.center()
+    rect(drawing, cell, "Via1", box(centre.x - 0.095, centre.y - 0.095,
+                                    centre.x + 0.095, centre.y + 0.095))
+
+    # last segment to VSS down the right side
+    last = heads[-1][1 if SEGMENTS % 2 == 0 else 0]
+    rect(drawing, cell, "Metal1", box(last.left, last.bottom, VSS_X[1], last.top))
+    rect(drawing, cell, "Metal1", box(VSS_X[0], RAIL[0], VSS_X[1], last.top))
+
+    # outline and ports
+    rect(drawing, cell, "prBoundary", box(0, 0, WIDTH, HEIGHT))
+    label(drawing, cell, "Metal1", rail, "VSS")
+    label(drawing, cell, "Metal2", base_rail, "B")
+    label(drawing, cell, "Metal3", collector, "C")
+    return cell

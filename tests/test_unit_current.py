@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# test_unit_current.py  dac6_unit collector current against hand calculation
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from kutsize import spice
+from kutsize.kit import Kit
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "cell" / "unit_current.sp"
+CELL = ROOT / "cells" / "dac6_unit.spice"
+RUNS = ROOT / "build" / "tests" / "unit_current"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+VBASE = 1.1
+VCOLL = 1.5
+DEVICES = 2
+SEGMENTS = 4
+SEGMENT_L = 9.42e-6
+SEGMENT_W = 0.5e-6
+TOLERANCE = 0.01
+
+
+# ============================================================================
+# Model card
+# ============================================================================
+
+def card(path, model):
+    """Leading numbers of a model card's parameters, scale factors dropped."""
+    text = Path(path).read_text(errors="replace")
+    start = text.index(f".model {model}")
+    end = text.index("\n.", start + 1) if "\n." in text[start + 1:] else len(text)
+    values = {}
+    for name, value in re.findall(r"^\+\s*(\w+)\s*=\s*'?([-+]?[\d.]+(?:[eE][-+]?\d+)?)",
+                                  text[start:end], re.M):
+        values[name.lower()] = float(value)
+    return values
+
+
+def depletion(v, p, m, fc):
+    """Normalised depletion charge, with SPICE's extension above fc * p."""
+    if v < fc * p:
+        return p * (1 - (1 - v / p) ** (1 - m)) / (1 - m)
+    knee = fc * p
+    charge = p * (1 - (1 - fc) ** (1 - m)) / (1 - m)
+    slope = (1 - fc * (1 + m)) * (v - knee) + m / (2 * p) * (v * v - knee * knee)
+    return charge + slope / (1 - fc) ** (1 + m)
+
+
+def hand_current(kit, vbase, devices=DEVICES, length_scale=1.0):
+    """Collector current from IS, the base charge terms and the rppd sheet."""
+    npn = card(kit.models / "sg13g2_hbt_mod.lib", "npn13G2_NX_vbic")
+    rppd = card(kit.models / "resistors_mod.lib", "res_rppd")
+    area = 0.25                                        # Nx * 0.25 for Nx = 1
+    thermal = BOLTZMANN * (27 + 273.15) / CHARGE
+    saturation = npn["is"] * area
+    emitter_r = npn["re"] * 4                          # re * (4 / Nx)
+
+    # rppd as the kit's subcircuit computes it: weff = w + 6 nm, xw = 6 nm
+    sheet = 260.0
+    head = 35e-6 / SEGMENT_W
+    width = SEGMENT_W + 0.006e-6 + rppd["xw"] * 1e-6
+    resistance = SEGMENTS * (sheet * SEGMENT_L * length_scale / width + 2 * head)
+
+    current = 20e-6
+    for _ in range(50):
+        per_device = current / devices
+        vbe = npn["nf"] * thermal * math.log(per_device / saturation)
+        charge_e = depletion(vbe, npn["pe"], npn["me"], npn["fc"])
+        charge_c = depletion(vbe - VCOLL + vbase - vbe, npn["pc"], npn["mc"], npn["fc"])
+        base_charge = 1 / (1 - charge_e / npn["ver"] - charge_c / npn["vef"])
+        vbe += npn["nf"] * thermal * math.log(base_charge)
+        base = devices * npn["ibei"] * area * math.exp(vbe / (npn["nei"] * thermal))
+        vbe += per_device * emitter_r
+        current = (vbase - vbe) / resistance - base
+    return current
+
+
+def simulate(kit, folder, cell_text):
+    deck = BENCH.read_text()
+    models = "\n".join(kit.model_lines(kit.corner("typ"))) + "\n"
+    return spice.run(deck, folder, kit, files={"models.inc": models,
+                                               "dac6_unit.spice": cell_text})
+
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def figures(kit):
+    return simulate(kit, RUNS / "typ", CELL.read_text())
+
+
+def test_unit_current_matches_hand_calculation(kit, figures):
+    expected = hand_current(kit, VBASE)
+    simulated = figures["ic_ua"] * 1e-6
+    print(f"\ndac6_unit at VB = {VBASE} V, typ: simulated {simulated * 1e6:.3f} uA, "
+          f"hand {expected * 1e6:.3f} uA, error {100 * (simulated / expected - 1):+.2f}%")
+    assert simulated == pytest.approx(expected, rel=TOLERANCE)
+
+
+def test_hand_calculation_sees_missing_npn_and_doubled_r(kit):
+    nominal = hand_current(kit, VBASE)
+    assert abs(hand_current(kit, VBASE, devices=1) / nominal - 1) > 3 * TOLERANCE
+    assert abs(hand_current(kit, VBASE, length_scale=2.0) / nominal - 1) > 30 * TOLERANCE
+
+
+def test_missing_npn_fails_the_comparison(kit):
+    one_device = re.sub(r"^XQ2 .*$", "", CELL.read_text(), flags=re.M)
+    figures = simulate(kit, RUNS / "one_npn", one_device)
+    print(f"\none npn13G2: simulated {figures['ic_ua']:.3f} uA, "
+          f"hand for one device {hand_current(kit, VBASE, devices=1) * 1e6:.3f} uA")
+    assert figures["ic_ua"] * 1e-6 == pytest.approx(hand_current(kit, VBASE, devices=1),
+                                                    rel=TOLERANCE)
+    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+
+
+def test_doubled_resistor_fails_the_comparison(kit):
+    doubled = CELL.read_text().replace("l=9.42u", "l=18.84u")
+    figures = simulate(kit, RUNS / "double_r", doubled)
+    print(f"\ndoubled rppd: simulated {figures['ic_ua']:.3f} uA, "
+          f"hand for 2 R {hand_current(kit, VBASE, length_scale=2.0) * 1e6:.3f} uA")
+    assert figures["ic_ua"] * 1e-6 == pytest.approx(hand_current(kit, VBASE, length_scale=2.0),
+                                                    rel=TOLERANCE)
+    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+
+
+def test_failed_run_fails(kit):
+    broken = CELL.read_text().replace("npn13G2", "npn13G2_nokit")
+    with pytest.raises(spice.SpiceError):
+        simulate(kit, RUNS / "broken", broken)
+
+
+def test_garbled_model_card_fails(tmp_path):
+    garbled = tmp_path / "hbt.lib"
+    garbled.write_text("* no model here\n")
+    with pytest.raises(ValueError):
+        card(garbled, "npn13G2_NX_vbic")

@@ -1,0 +1,31 @@
+# kutsize
+
+kutsize sizes and lays out current-source arrays on the IHP SG13G2 open PDK. Its first product is dac6, a 6-bit current-steering DAC with npn13G2 current sources on rppd emitter degeneration, sg13_hv_nmos cascodes and switch pairs, and a CMOS bias with power-down and fast wake-up. The tool is a Python package (numpy, scipy, klayout.db) that runs ngspice 45 in batch mode and draws its layouts with the kit's SG13_dev PCells and its own routing.
+
+## 1. Set-up
+
+Two commands are needed on a fresh machine, run from this folder.
+
+```
+make        # installs the package, builds every layout and runs signoff run signoff/dac6.toml
+make test   # installs the package and runs the tests
+```
+
+The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
+
+## 2. Sign-off
+
+The project's sign-off is `signoff run signoff/dac6.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending, the one list of figures, cells and checks that are not met or not built yet.
+
+## 3. Cells
+
+The cells built so far are listed in the table below. Their schematics are hand-written SPICE in cells/, and their layouts are drawn by `make layout` into build/gds.
+
+| Cell | Function | Outline |
+|---|---|---|
+| dac6_unit | array tile, unit current source of two npn13G2 (Nx = 1) on four series rppd segments (w = 0.5 um, l = 9.42 um each, 19.7 kohm in all) | 14.0 um x 13.5 um, stepped at that pitch |
+| dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
+
+## 4. Tests
+
+`make test` runs the project's own tests with pytest. The cell benches in benches/cell run in build/tests, one folder for each ngspice run.
