@@ -6,7 +6,10 @@ import argparse
 from pathlib import Path
 
 from kutsize.layout.draw import Drawing
+from kutsize.layout.switch import draw_switch
 from kutsize.layout.unit import draw_unit
+
+SWITCH_UNITS = (1, 2, 4, 8)
 
 
 def main():
@@ -19,6 +22,8 @@ def main():
     cells = {}
     drawing = Drawing()
     cells["dac6_unit"] = draw_unit(drawing)
+    for units in SWITCH_UNITS:
+        cells[f"dac6_switch_{units}"] = draw_switch(drawing, units)
 
     for name, cell in cells.items():
         drawing.write(cell, out / f"{name}.gds")

@@ -28,6 +28,7 @@ LAYERS = {
     "Metal3":   (30, 0),
     "Via3":     (49, 0),
     "Metal4":   (50, 0),
+    "ThickGateOx": (44, 0),
     "Substrate": (40, 0),
     "prBoundary": (189, 4),
 }

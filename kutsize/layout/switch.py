@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# switch.py             dac6_switch, cascode under a switch pair
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from kutsize.layout.draw import box, label, place, rect, via
+
+# ============================================================================
+# Geometry, um
+# ============================================================================
+
+FINGER_W     = 4.0      # every finger of every device
+FINGER_L     = 0.45
+PITCH        = 0.83     # the PCell's contact-column pitch at L = 0.45 um
+STRIPE       = (0.07, 0.23)
+POLY         = (0.34, 0.79)
+LEFT         = 0.90     # cell edge to the first column's diffusion
+STRAP        = (0.05, 0.35)
+RAIL_LOW     = (0.05, 0.55)
+CASCODE_Y    = 1.80     # cascode diffusion bottom
+GATE_BAR     = 0.50     # poly bar height beyond the fingers
+SWITCH_GAP   = 2.45     # cascode diffusion top to switch diffusion bottom
+OXIDE_MARGIN = 0.27
+
+
+def unit_fingers(units):
+    """Fingers of the cascode and of each switch for a cell of this many units."""
+    return 4 * units, 2 * units
+
+
+def gate_bar(drawing, cell, x0, columns, y_edge, above):
+    """Poly bar over the finger ends, contacted, with its Metal1 bar."""
+    first = x0 + POLY[0]
+    last = x0 + (columns - 1) * PITCH + POLY[1]
+    if above:
+        poly = box(first, y_edge + 0.10, last, y_edge + 0.10 + GATE_BAR)
+        metal = box(first, y_edge + 0.22, last, y_edge + 0.48)
+    else:
+        poly = box(first, y_edge - 0.10 - GATE_BAR, last, y_edge - 0.10)
+        metal = box(first, y_edge - 0.48, last, y_edge - 0.22)
+    rect(drawing, cell, "GatPoly", poly)
+    rect(drawing, cell, "Metal1", metal)
+    centre_y = metal.center().y
+    for finger in range(columns):
+        x = x0 + finger * PITCH + (POLY[0] + POLY[1]) / 2
+        rect(drawing, cell, "Cont", box(x - 0.08, centre_y - 0.08, x + 0.08, centre_y + 0.08))
+    return metal
+
+
+def column_x(x0, index):
+    return x0 + index * PITCH + (STRIPE[0] + STRIPE[1]) / 2
+
+
+def stripe_to(drawing, cell, x, y_from, y_to):
+    half = (STRIPE[1] - STRIPE[0]) / 2
+    rect(drawing, cell, "Metal1", box(x - half, y_from, x + half, y_to))
+
+
+def draw_switch(drawing, units, name=None):
+    name = name or f"dac6_switch_{units}"
+    cell = drawing.cell(name)
+    cascode_fingers, switch_fingers = unit_fingers(units)
+    cascode = drawing.pcell("nmosHV", w=f"{FINGER_W * cascode_fingers:g}u",
+                            l=f"{FINGER_L}u", ng=str(cascode_fingers))
+    switch = drawing.pcell("nmosHV", w=f"{FINGER_W * switch_fingers:g}u",
+                           l=f"{FINGER_L}u", ng=str(switch_fingers))
+
+    columns = 4 * units + 2
+    width = LEFT + (columns - 1) * PITCH + 0.30 + LEFT
+    top = CASCODE_Y + FINGER_W
+    switch_y = top + SWITCH_GAP
+    switch_top = switch_y + FINGER_W
+    height = switch_top + 0.60 + OXIDE_MARGIN + 0.90
+
+    # devices on one column grid
+    x0 = LEFT
+    place(cell, cascode, x0, CASCODE_Y)
+    place(cell, switch, x0, switch_y)
+    x_negative = x0 + (switch_fingers + 1) * PITCH
+    place(cell, switch, x_negative, switch_y)
+    oxide = box(x0 - OXIDE_MARGIN, CASCODE_Y - 0.60 - OXIDE_MARGIN,
+                x0 + (columns - 1) * PITCH + 0.30 + OXIDE_MARGIN,
+                switch_top + 0.60 + OXIDE_MARGIN)
+    rect(drawing, cell, "ThickGateOx", oxide)
+
+    # gates
+    vcas = gate_bar(drawing, cell, x0, cascode_fingers, CASCODE_Y, above=False)
+    dp = gate_bar(drawing, cell, x0, switch_fingers, switch_top, above=True)
+    dn = gate_bar(drawing, cell, x_negative, switch_fingers, switch_top, above=True)
+
+    # levels of the bars between the rows
+    y_collector = top + 0.50
+    y_shared = top + 1.15
+    y_output = top + 1.80
+
+    # cascode: even columns are C, odd columns are S
+    for index in range(cascode_fingers + 1):
+        x = column_x(x0, index)
+        if index % 2 == 0:
+            stripe_to(drawing, cell, x, top, y_collector)
+            via(drawing, cell, "Metal1", "Metal2", db.DPoint(x, y_collector))
+        else:
+            stripe_to(drawing, cell, x, top, y_shared)
+            via(drawing, cell, "Metal1", "Metal3", db.DPoint(x, y_shared))
+    collector = box(column_x(x0, 0) - 0.25, y_collector - 0.15,
+                    column_x(x0, cascode_fingers) + 0.25, y_collector + 0.15)
+    rect(drawing, cell, "Metal2", collector)
+
+    # switches: even local columns are S, odd local columns are the outputs
+    outputs = []
+    for start in (x0, x_negative):
+        drains = []
+        for index in range(switch_fingers + 1):
+            x = column_x(start, index)
+            if index % 2 == 0:
+                stripe_to(drawing, cell, x, y_shared, switch_y)
+                via(drawing, cell, "Metal1", "Metal3", db.DPoint(x, y_shared))
+            else:
+                stripe_to(drawing, cell, x, y_output, switch_y)
+                via(drawing, cell, "Metal1", "Metal2", db.DPoint(x, y_output))
+                drains.append(x)
+        output = box(drains[0] - 0.25, y_output - 0.15, drains[-1] + 0.25, y_output + 0.15)
+        rect(drawing, cell, "Metal2", output)
+        outputs.append(output)
+    shared = box(column_x(x0, 0) - 0.25, y_shared - 0.15,
+                 column_x(x0, columns - 1) + 0.25, y_shared + 0.15)
+    rect(drawing, cell, "Metal3", shared)
+
+    # substrate ties top and bottom, joined at the left edge
+    tap = drawing.pcell("ptap1", w=f"{width - 0.60:.2f}u", l="0.4u")
+    place(cell, tap, 0.30, RAIL_LOW[0] + 0.05)
+    place(cell, tap, 0.30, height - 0.50)
+    low = box(0, RAIL_LOW[0], width, RAIL_LOW[1])
+    high = box(0, height - RAIL_LOW[1], width, height - RAIL_LOW[0])
+    rect(drawing, cell, "Metal1", low)
+    rect(drawing, cell, "Metal1", high)
+    rect(drawing, cell, "Metal1", box(STRAP[0], RAIL_LOW[0], STRAP[1], height - RAIL_LOW[0]))
+
+    # outline and ports
+    rect(drawing, cell, "prBoundary", box(0, 0, width, height))
+    label(drawing, cell, "Metal1", low, "VSS")
+    label(drawing, cell, "Metal2", collector, "C")
+    label(drawing, cell, "Metal1", vcas, "VCAS")
+    label(drawing, cell, "Metal1", dp, "DP")
+    label(drawing, cell, "Metal1", dn, "DN")
+    label(drawing, cell, "Metal2", outputs[0], "IOUTP")
+    label(drawing, cell, "Metal2", outputs[1], "IOUTN")
+    return cell
