@@ -224,14 +224,15 @@ it sets for that part. Every figure was recomputed by hand once.
        a large glitch. At the 31 to 32 carry one LSB is a differential
        step of 2 x 20 uA x 250 ohm = 10 mV. With 1 ns of driver delay and
        a 0.3 ns output pole, a perfect DAC reads 10 mV x 1.3 ns = -13 pVs.
-       An MSB cell that switches on 0.14 ns before the LSBs switch off
-       adds 8 x 10 mV x 0.14 ns = 11.2 pVs, more than the 10 pVs first
-       estimated. The bench then prints about -1.8 pVs rather than -3 pVs,
-       and it passes a glitch 5.6 times the 2 pVs limit.
+       An MSB cell that switches on 0.14 ns before the seven LSB units
+       switch off holds the output at code 39, 7 LSB or 70 mV above its
+       final value, and adds 70 mV x 0.14 ns = 9.8 pVs. The bench then
+       prints about -3 pVs and passes a glitch five times the 2 pVs
+       limit.
      - Glitch bench.
      - The glitch bench measures the 32 to 33 step in the same way,
        subtracts its area from that of the 31 to 32 step, and prints the
-       absolute value. In this case it prints 11.2 pVs, which fails.
+       absolute value. In this case it prints about 9.8 pVs, which fails.
      - not built yet; on the pending list under kutsize:bench:glitch
 
 

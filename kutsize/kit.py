@@ -63,7 +63,7 @@ class Kit:
 
     def spiceinit(self):
         lines = ["set ngbehavior=hsa", "set num_threads=1"]
-        for model in ("psp103.osdi", "r3_cmc.osdi"):
+        for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
             lines.append(f"osdi '{self.osdi / model}'")
         return "\n".join(lines) + "\n"
 

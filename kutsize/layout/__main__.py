@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kutsize.layout.draw import Drawing
 from kutsize.layout.switch import draw_switch
-from kutsize.layout.unit import draw_unit
+from kutsize.layout.unit import draw_unit, draw_unit_block
 
 SWITCH_UNITS = (1, 2, 4, 8)
 
@@ -22,6 +22,7 @@ def main():
     cells = {}
     drawing = Drawing()
     cells["dac6_unit"] = draw_unit(drawing)
+    cells["dac6_unit_abut"] = draw_unit_block(drawing, cells["dac6_unit"])
     for units in SWITCH_UNITS:
         cells[f"dac6_switch_{units}"] = draw_switch(drawing, units)
 

@@ -10,14 +10,13 @@ from kutsize.layout.draw import box, label, pins_of, place, rect, via
 # Tile geometry, um
 # ============================================================================
 
-MARGIN        = 0.10    # tile edge to npn13G2 outline
-GAP           = 0.40    # between the two npn13G2 outlines
+GAP           = 0.40    # between the npn13G2 outlines, which abut across tiles
 NPN_HALF_X    = 3.35    # npn13G2 PCell outline about its emitter
 NPN_BELOW     = 3.33
 NPN_ABOVE     = 3.78
 NPN_Y         = 4.00    # emitter centre above the tile bottom
-RAIL          = (0.05, 0.55)
-TAP           = 0.10    # ptap1 strip bottom
+RAIL          = (0.00, 0.50)
+TAP           = 0.05    # ptap1 strip bottom
 SEGMENTS      = 4
 SEGMENT_L     = 9.42    # rppd body per segment, 4 x 9.42 um gives 19.7 kohm
 SEGMENT_W     = 0.50
@@ -26,24 +25,24 @@ SEGMENT_Y     = 8.20    # first segment's outline bottom
 HEAD          = 0.61    # rppd outline beyond the body at each end
 VSS_X         = (13.30, 13.60)
 
-WIDTH  = 2 * MARGIN + 4 * NPN_HALF_X + GAP
-HEIGHT = SEGMENT_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 0.90 + 0.20
+WIDTH  = 4 * NPN_HALF_X + GAP
+HEIGHT = SEGMENT_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 0.90 + 0.40
 
 
 def draw_unit(drawing, name="dac6_unit"):
     cell = drawing.cell(name)
     npn = drawing.pcell("npn13G2", Nx=1)
-    ptap = drawing.pcell("ptap1", w=f"{WIDTH - 2 * MARGIN - 0.4:.2f}u", l="0.4u")
+    ptap = drawing.pcell("ptap1", w=f"{WIDTH - 0.4:.2f}u", l="0.4u")
     segment = drawing.pcell("rppd", w=f"{SEGMENT_W}u", l=f"{SEGMENT_L}u")
 
     # substrate ties and VSS rail
-    place(cell, ptap, MARGIN + 0.2, TAP)
+    place(cell, ptap, 0.2, TAP)
     rail = box(0, RAIL[0], WIDTH, RAIL[1])
     rect(drawing, cell, "Metal1", rail)
-    rect(drawing, cell, "pSD", box(MARGIN, TAP, WIDTH - MARGIN, NPN_Y - NPN_BELOW + 0.1))
+    rect(drawing, cell, "pSD", box(0, TAP - 0.03, WIDTH, NPN_Y - NPN_BELOW + 0.1))
 
     # npn13G2 pair
-    centres = [MARGIN + NPN_HALF_X, MARGIN + 3 * NPN_HALF_X + GAP]
+    centres = [NPN_HALF_X, 3 * NPN_HALF_X + GAP]
     for x in centres:
         place(cell, npn, x, NPN_Y)
 
@@ -86,14 +85,31 @@ def draw_unit(drawing, name="dac6_unit"):
     rect(drawing, cell, "Via1", box(centre.x - 0.095, centre.y - 0.095,
                                     centre.x + 0.095, centre.y + 0.095))
 
-    # last segment to VSS down the right side
+    # last segment to VSS, on a strap that meets the rail of the tile above
     last = heads[-1][1 if SEGMENTS % 2 == 0 else 0]
     rect(drawing, cell, "Metal1", box(last.left, last.bottom, VSS_X[1], last.top))
-    rect(drawing, cell, "Metal1", box(VSS_X[0], RAIL[0], VSS_X[1], last.top))
+    rect(drawing, cell, "Metal1", box(VSS_X[0], RAIL[0], VSS_X[1], HEIGHT))
 
     # outline and ports
     rect(drawing, cell, "prBoundary", box(0, 0, WIDTH, HEIGHT))
     label(drawing, cell, "Metal1", rail, "VSS")
     label(drawing, cell, "Metal2", base_rail, "B")
     label(drawing, cell, "Metal3", collector, "C")
+    return cell
+
+
+def draw_unit_block(drawing, unit, rows=3, columns=3, name="dac6_unit_abut"):
+    """Tiles stepped at their pitch, each collector and base row its own port."""
+    cell = drawing.cell(name)
+    pin = drawing.layout.layer(30, 2)
+    pad = next(unit.shapes(pin).each()).dbox
+    for row in range(rows):
+        for column in range(columns):
+            x, y = column * WIDTH, row * HEIGHT
+            place(cell, unit, x, y)
+            label(drawing, cell, "Metal3", pad.moved(x, y), f"C{row}{column}")
+    label(drawing, cell, "Metal1", box(0, RAIL[0], columns * WIDTH, RAIL[1]), "VSS")
+    for row in range(rows):
+        y = row * HEIGHT + NPN_Y
+        label(drawing, cell, "Metal2", box(0, y - 1.26, columns * WIDTH, y - 1.03), f"B{row}")
     return cell

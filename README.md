@@ -23,7 +23,7 @@ The cells built so far are listed in the table below. Their schematics are hand-
 
 | Cell | Function | Outline |
 |---|---|---|
-| dac6_unit | array tile, unit current source of two npn13G2 (Nx = 1) on four series rppd segments (w = 0.5 um, l = 9.42 um each, 19.7 kohm in all) | 14.0 um x 13.5 um, stepped at that pitch |
+| dac6_unit | array tile, unit current source of two npn13G2 (Nx = 1) on four series rppd segments (w = 0.5 um, l = 9.42 um each, 19.7 kohm in all) | 13.8 um x 13.7 um, stepped at that pitch |
 | dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
 
 ## 4. Tests
