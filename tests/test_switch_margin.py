@@ -213,3 +213,37 @@ def test_missing_ngspice_fails_the_run(kit, monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not on PATH"):
         simulate(kit, "typ", RUNS / "no_ngspice")
+
+
+def node_bench(text):
+    """The bench without its device probes, which name schematic devices."""
+    probed = {"cascode", "switch", "vdss"}
+    kept = []
+    for line in text.splitlines():
+        if "@n." in line:
+            continue
+        if line.startswith("echo") and any(f"$&{name}\"" in line for name in probed):
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("corner_name", ("slow", "slow_cold"))
+def test_extracted_cells_hold_the_schematic_bias(kit, results, extracted, corner_name):
+    schematic = figures_at(kit, results, corner_name)
+    corner = kit.corner(corner_name)
+    files = {"models.inc": "\n".join(kit.model_lines(corner)) + "\n",
+             "corner.inc": f".temp {corner.temp}\n.param avdd = {corner.avdd}\n",
+             "dac6_unit.spice": (CELLS / "dac6_unit.spice").read_text()}
+    for units in SIZES:
+        files[f"dac6_switch_{units}.spice"] = extracted[f"dac6_switch_{units}"]
+    after = spice.run(node_bench(BENCH.read_text()), RUNS / f"extracted_{corner_name}", kit,
+                      files=files)
+    print(f"\n{corner_name}, extracted against schematic, mV")
+    for units in SIZES:
+        for state in STATES:
+            for node in ("shared", "collector"):
+                name = f"n{units}.{state}.{node}"
+                shift = after[name] - schematic[name]
+                print(f"  {name:18s} {1e3 * shift:+.2f}")
+                assert abs(shift) < 0.005

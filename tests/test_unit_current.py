@@ -151,3 +151,9 @@ def test_garbled_model_card_fails(tmp_path):
     garbled.write_text("* no model here\n")
     with pytest.raises(ValueError):
         card(garbled, "npn13G2_NX_vbic")
+
+
+def test_extracted_unit_matches_its_schematic(kit, figures, extracted):
+    after = simulate(kit, RUNS / "extracted", extracted["dac6_unit"])
+    print(f"\nextracted dac6_unit: {after['ic_ua']:.3f} uA, schematic {figures['ic_ua']:.3f} uA")
+    assert after["ic_ua"] == pytest.approx(figures["ic_ua"], rel=1e-3)

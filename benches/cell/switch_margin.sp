@@ -28,22 +28,21 @@ Voutn  outn  0  {avdd}
 * Unit for VB
 * ============================================================================
 
-* The base is held 0.25 V under the collector, so the unit sits at the
-* array's VCE and the 20 uA source sets its collector current exactly.
+* The base sits 0.25 V under the collector, so the unit runs at the array's
+* VCE and the 20 uA source sets its collector current.
 Iunit  0      unitc  20u
-Vlift  lift   0      0.25
-Ebase  vb     0      unitc  lift  1
+Vlift  unitc  vb     0.25
 XUnit  unitc  vb     0      dac6_unit
 
-* a start near the answer keeps the feedback loop out of a singular first step
-.nodeset v(vb)=1.1 v(unitc)=1.35
+* a start near the answer keeps the rppd's inner node out of a singular first step
+.nodeset v(unitc)=1.35 v(vb)=1.1 v(xunit.e)=0.38
 
 * ============================================================================
 * Cascode replica for VCAS
 * ============================================================================
 
 * copy of the dac6_switch_1 cascode, source at VB + 0.25 V
-Ecol       rcol  lift  vb    0  1
+Ecol       rcol  0     unitc  0  1
 Ireplica   0     vcas  20u
 XMreplica  vcas  vcas  rcol  0  sg13_hv_nmos  w=16u  l=0.45u  ng=4
 
@@ -80,6 +79,8 @@ echo "n1.dp.cascode = $&cascode"
 echo "n1.dp.switch = $&switch"
 echo "n1.dp.cascode_vdss = $&vdss"
 echo "n1.dp.collector = $&offset"
+let shared = v(xswitch1.s)
+echo "n1.dp.shared = $&shared"
 
 let cascode = @n.xswitch2.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch2.xmswitchp.nsg13_hv_nmos[vsat]
@@ -89,6 +90,8 @@ echo "n2.dp.cascode = $&cascode"
 echo "n2.dp.switch = $&switch"
 echo "n2.dp.cascode_vdss = $&vdss"
 echo "n2.dp.collector = $&offset"
+let shared = v(xswitch2.s)
+echo "n2.dp.shared = $&shared"
 
 let cascode = @n.xswitch4.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch4.xmswitchp.nsg13_hv_nmos[vsat]
@@ -98,6 +101,8 @@ echo "n4.dp.cascode = $&cascode"
 echo "n4.dp.switch = $&switch"
 echo "n4.dp.cascode_vdss = $&vdss"
 echo "n4.dp.collector = $&offset"
+let shared = v(xswitch4.s)
+echo "n4.dp.shared = $&shared"
 
 let cascode = @n.xswitch8.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch8.xmswitchp.nsg13_hv_nmos[vsat]
@@ -107,6 +112,8 @@ echo "n8.dp.cascode = $&cascode"
 echo "n8.dp.switch = $&switch"
 echo "n8.dp.cascode_vdss = $&vdss"
 echo "n8.dp.collector = $&offset"
+let shared = v(xswitch8.s)
+echo "n8.dp.shared = $&shared"
 
 * DN on
 alter vdp   dc = 0
@@ -123,6 +130,8 @@ echo "n1.dn.cascode = $&cascode"
 echo "n1.dn.switch = $&switch"
 echo "n1.dn.cascode_vdss = $&vdss"
 echo "n1.dn.collector = $&offset"
+let shared = v(xswitch1.s)
+echo "n1.dn.shared = $&shared"
 
 let cascode = @n.xswitch2.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch2.xmswitchn.nsg13_hv_nmos[vsat]
@@ -132,6 +141,8 @@ echo "n2.dn.cascode = $&cascode"
 echo "n2.dn.switch = $&switch"
 echo "n2.dn.cascode_vdss = $&vdss"
 echo "n2.dn.collector = $&offset"
+let shared = v(xswitch2.s)
+echo "n2.dn.shared = $&shared"
 
 let cascode = @n.xswitch4.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch4.xmswitchn.nsg13_hv_nmos[vsat]
@@ -141,6 +152,8 @@ echo "n4.dn.cascode = $&cascode"
 echo "n4.dn.switch = $&switch"
 echo "n4.dn.cascode_vdss = $&vdss"
 echo "n4.dn.collector = $&offset"
+let shared = v(xswitch4.s)
+echo "n4.dn.shared = $&shared"
 
 let cascode = @n.xswitch8.xmcascode.nsg13_hv_nmos[vsat]
 let switch  = @n.xswitch8.xmswitchn.nsg13_hv_nmos[vsat]
@@ -150,6 +163,8 @@ echo "n8.dn.cascode = $&cascode"
 echo "n8.dn.switch = $&switch"
 echo "n8.dn.cascode_vdss = $&vdss"
 echo "n8.dn.collector = $&offset"
+let shared = v(xswitch8.s)
+echo "n8.dn.shared = $&shared"
 .endc
 
 .end

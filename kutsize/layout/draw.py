@@ -73,9 +73,9 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.pcells = {}
 
-    def layer(self, name, purpose=0):
-        number, _ = LAYERS[name]
-        return self.layout.layer(number, purpose)
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))

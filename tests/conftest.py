@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# conftest.py           shared fixtures: layouts and extracted netlists
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+CELLS = ["dac6_unit", "dac6_switch_1", "dac6_switch_2", "dac6_switch_4", "dac6_switch_8"]
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """Netlists that signoff extracts from freshly drawn layouts, by cell name."""
+    subprocess.run([sys.executable, "-m", "kutsize.layout", "--out", "build/gds"],
+                   cwd=ROOT, check=True, capture_output=True)
+    for cell in CELLS:
+        (EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", "signoff/dac6.toml", *CELLS],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlists = {cell: (EXTRACTED / f"{cell}.spice").read_text() for cell in CELLS}
+    for cell, text in netlists.items():
+        assert f".subckt {cell} " in text
+    return netlists
