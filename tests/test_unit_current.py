@@ -118,26 +118,21 @@ def test_hand_calculation_sees_missing_npn_and_doubled_r(kit):
     assert abs(hand_current(kit, VBASE, length_scale=2.0) / nominal - 1) > 30 * TOLERANCE
 
 
-def test_missing_npn_fails_the_comparison(kit):
-    one_device = re.sub(r"^XQ2 .*$", "", CELL.read_text(), flags=re.M)
-    figures = simulate(kit, RUNS / "one_npn", one_device)
-    print(f"\none npn13G2: simulated {figures['ic_ua']:.3f} uA, "
-          f"hand for one device {hand_current(kit, VBASE, devices=1) * 1e6:.3f} uA")
-    assert figures["ic_ua"] * 1e-6 == pytest.approx(hand_current(kit, VBASE, devices=1),
-                                                    rel=TOLERANCE)
-    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
-    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+FAULTS = {
+    "one_npn":  (lambda text: re.sub(r"^XQ2 .*$", "", text, flags=re.M), {"devices": 1}),
+    "double_r": (lambda text: text.replace("l=9.42u", "l=18.84u"), {"length_scale": 2.0}),
+}
 
 
-def test_doubled_resistor_fails_the_comparison(kit):
-    doubled = CELL.read_text().replace("l=9.42u", "l=18.84u")
-    figures = simulate(kit, RUNS / "double_r", doubled)
-    print(f"\ndoubled rppd: simulated {figures['ic_ua']:.3f} uA, "
-          f"hand for 2 R {hand_current(kit, VBASE, length_scale=2.0) * 1e6:.3f} uA")
-    assert figures["ic_ua"] * 1e-6 == pytest.approx(hand_current(kit, VBASE, length_scale=2.0),
-                                                    rel=TOLERANCE)
-    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
-    assert figures["ic_ua"] * 1e-6 != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
+@pytest.mark.parametrize("fault", FAULTS)
+def test_faulty_unit_fails_the_comparison(kit, fault):
+    edit, hand_case = FAULTS[fault]
+    figures = simulate(kit, RUNS / fault, edit(CELL.read_text()))
+    simulated = figures["ic_ua"] * 1e-6
+    expected = hand_current(kit, VBASE, **hand_case)
+    print(f"\n{fault}: simulated {simulated * 1e6:.3f} uA, hand for that case {expected * 1e6:.3f} uA")
+    assert simulated == pytest.approx(expected, rel=TOLERANCE)
+    assert simulated != pytest.approx(hand_current(kit, VBASE), rel=TOLERANCE)
 
 
 def test_failed_run_fails(kit):

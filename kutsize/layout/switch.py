@@ -29,10 +29,10 @@ def unit_fingers(units):
     return 4 * units, 2 * units
 
 
-def gate_bar(drawing, cell, x0, columns, y_edge, above):
+def gate_bar(drawing, cell, x0, fingers, y_edge, above):
     """Poly bar over the finger ends, contacted, with its Metal1 bar."""
     first = x0 + POLY[0]
-    last = x0 + (columns - 1) * PITCH + POLY[1]
+    last = x0 + (fingers - 1) * PITCH + POLY[1]
     if above:
         poly = box(first, y_edge + 0.10, last, y_edge + 0.10 + GATE_BAR)
         metal = box(first, y_edge + 0.22, last, y_edge + 0.48)
@@ -42,7 +42,7 @@ def gate_bar(drawing, cell, x0, columns, y_edge, above):
     rect(drawing, cell, "GatPoly", poly)
     rect(drawing, cell, "Metal1", metal)
     centre_y = metal.center().y
-    for finger in range(columns):
+    for finger in range(fingers):
         x = x0 + finger * PITCH + (POLY[0] + POLY[1]) / 2
         rect(drawing, cell, "Cont", box(x - 0.08, centre_y - 0.08, x + 0.08, centre_y + 0.08))
     return metal
@@ -52,9 +52,17 @@ def column_x(x0, index):
     return x0 + index * PITCH + (STRIPE[0] + STRIPE[1]) / 2
 
 
-def stripe_to(drawing, cell, x, y_from, y_to):
+def columns(drawing, cell, start, count, edge, even, odd):
+    """Contact columns run from the diffusion edge to a via at their bar's level."""
     half = (STRIPE[1] - STRIPE[0]) / 2
-    rect(drawing, cell, "Metal1", box(x - half, y_from, x + half, y_to))
+    placed = ([], [])
+    for index in range(count):
+        x = column_x(start, index)
+        level, metal = odd if index % 2 else even
+        rect(drawing, cell, "Metal1", box(x - half, edge, x + half, level))
+        via(drawing, cell, "Metal1", metal, db.DPoint(x, level))
+        placed[index % 2].append(x)
+    return placed
 
 
 def draw_switch(drawing, units, name=None):
@@ -66,8 +74,8 @@ def draw_switch(drawing, units, name=None):
     switch = drawing.pcell("nmosHV", w=f"{FINGER_W * switch_fingers:g}u",
                            l=f"{FINGER_L}u", ng=str(switch_fingers))
 
-    columns = 4 * units + 2
-    width = LEFT + (columns - 1) * PITCH + 0.30 + LEFT
+    grid = 4 * units + 2
+    width = LEFT + (grid - 1) * PITCH + 0.30 + LEFT
     top = CASCODE_Y + FINGER_W
     switch_y = top + SWITCH_GAP
     switch_top = switch_y + FINGER_W
@@ -80,7 +88,7 @@ def draw_switch(drawing, units, name=None):
     x_negative = x0 + (switch_fingers + 1) * PITCH
     place(cell, switch, x_negative, switch_y)
     oxide = box(x0 - OXIDE_MARGIN, CASCODE_Y - 0.60 - OXIDE_MARGIN,
-                x0 + (columns - 1) * PITCH + 0.30 + OXIDE_MARGIN,
+                x0 + (grid - 1) * PITCH + 0.30 + OXIDE_MARGIN,
                 switch_top + 0.60 + OXIDE_MARGIN)
     rect(drawing, cell, "ThickGateOx", oxide)
 
@@ -95,36 +103,21 @@ def draw_switch(drawing, units, name=None):
     y_output = top + 1.80
 
     # cascode: even columns are C, odd columns are S
-    for index in range(cascode_fingers + 1):
-        x = column_x(x0, index)
-        if index % 2 == 0:
-            stripe_to(drawing, cell, x, top, y_collector)
-            via(drawing, cell, "Metal1", "Metal2", db.DPoint(x, y_collector))
-        else:
-            stripe_to(drawing, cell, x, top, y_shared)
-            via(drawing, cell, "Metal1", "Metal3", db.DPoint(x, y_shared))
-    collector = box(column_x(x0, 0) - 0.25, y_collector - 0.15,
-                    column_x(x0, cascode_fingers) + 0.25, y_collector + 0.15)
+    sources, _ = columns(drawing, cell, x0, cascode_fingers + 1, top,
+                         (y_collector, "Metal2"), (y_shared, "Metal3"))
+    collector = box(sources[0] - 0.25, y_collector - 0.15, sources[-1] + 0.25, y_collector + 0.15)
     rect(drawing, cell, "Metal2", collector)
 
     # switches: even local columns are S, odd local columns are the outputs
     outputs = []
     for start in (x0, x_negative):
-        drains = []
-        for index in range(switch_fingers + 1):
-            x = column_x(start, index)
-            if index % 2 == 0:
-                stripe_to(drawing, cell, x, y_shared, switch_y)
-                via(drawing, cell, "Metal1", "Metal3", db.DPoint(x, y_shared))
-            else:
-                stripe_to(drawing, cell, x, y_output, switch_y)
-                via(drawing, cell, "Metal1", "Metal2", db.DPoint(x, y_output))
-                drains.append(x)
+        _, drains = columns(drawing, cell, start, switch_fingers + 1, switch_y,
+                            (y_shared, "Metal3"), (y_output, "Metal2"))
         output = box(drains[0] - 0.25, y_output - 0.15, drains[-1] + 0.25, y_output + 0.15)
         rect(drawing, cell, "Metal2", output)
         outputs.append(output)
     shared = box(column_x(x0, 0) - 0.25, y_shared - 0.15,
-                 column_x(x0, columns - 1) + 0.25, y_shared + 0.15)
+                 column_x(x0, grid - 1) + 0.25, y_shared + 0.15)
     rect(drawing, cell, "Metal3", shared)
 
     # substrate ties top and bottom, joined at the left edge
