@@ -220,11 +220,11 @@ it sets for that part. Every figure was recomputed by hand once.
      - not built yet; on the pending list under kutsize:report:ir_drop
        and kutsize:crosscheck:ir_drop. The block of three by three unit
        tiles, dac6_unit_abut, is already extracted with resistance
-       (213 wire resistors). There the return of one tile, from the end
-       of its last rppd segment to its VSS rail, is 20.9 ohm, or 0.42 mV
-       at 20 uA, alike in every tile. Magic extracts no resistance in
-       the wires to an npn13G2, so the collector and base wires stay
-       ideal.
+       (213 wire resistors), for the report still to be built. An rc
+       extraction of one dac6_unit, run once outside CI, puts 20.9 ohm
+       between the end of its last rppd segment and its VSS port, which
+       is 0.42 mV at 20 uA. Magic extracts no resistance in the wires to
+       an npn13G2, so the collector and base wires stay ideal.
    * - 4
      - The glitch row counts output delay as negative area, so it can pass
        a large glitch. At the 31 to 32 carry one LSB is a differential
