@@ -16,21 +16,21 @@ DBU = 0.001
 # ============================================================================
 
 LAYERS = {
-    "Activ":    (1, 0),
-    "GatPoly":  (5, 0),
-    "Cont":     (6, 0),
-    "nSD":      (7, 0),
-    "Metal1":   (8, 0),
-    "Metal2":   (10, 0),
-    "pSD":      (14, 0),
-    "Via1":     (19, 0),
-    "Via2":     (29, 0),
-    "Metal3":   (30, 0),
-    "Via3":     (49, 0),
-    "Metal4":   (50, 0),
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Substrate":   (40, 0),
     "ThickGateOx": (44, 0),
-    "Substrate": (40, 0),
-    "prBoundary": (189, 4),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "prBoundary":  (189, 4),
 }
 
 PIN = 2
@@ -39,13 +39,10 @@ TEXT = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 VIAS = ["Via1", "Via2", "Via3"]
 
-# widths and spaces that the routing keeps, at or above the kit's minimum
-WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20}
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21}
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
+VIA_SIZE      = 0.19    # V1.a, V2.a
+VIA_SPACE     = 0.22    # V1.b, V2.b
 VIA_ENCLOSURE = 0.05
-MIN_AREA = 0.144
+MIN_AREA      = 0.144   # M2.d, M3.d
 
 
 # ============================================================================
@@ -80,8 +77,7 @@ class Drawing:
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
-            values = {k: v for k, v in params.items()}
-            cell = self.layout.create_cell(name, "SG13_dev", values)
+            cell = self.layout.create_cell(name, "SG13_dev", dict(params))
             if cell is None:
                 raise RuntimeError(f"PCell {name} did not build with {params}")
             self.pcells[key] = cell

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from kutsize.layout.draw import box, label, pins_of, place, rect, via
+from kutsize.layout.draw import LAYERS, PIN, box, label, pins_of, place, rect, via
 
 # ============================================================================
 # Tile geometry, um
@@ -21,7 +21,7 @@ SEGMENTS      = 4
 SEGMENT_L     = 9.42    # rppd body per segment, 4 x 9.42 um gives 19.7 kohm
 SEGMENT_W     = 0.50
 SEGMENT_PITCH = 1.40
-SEGMENT_Y     = 8.20    # first segment's outline bottom
+SEGMENT_Y     = NPN_Y + NPN_ABOVE + 0.42  # EXTB.c keeps 0.31 um to the npn13G2 pSD
 HEAD          = 0.61    # rppd outline beyond the body at each end
 VSS_X         = (13.30, 13.60)
 
@@ -101,7 +101,7 @@ def draw_unit(drawing, name="dac6_unit"):
 def draw_unit_block(drawing, unit, rows=3, columns=3, name="dac6_unit_abut"):
     """Tiles stepped at their pitch, each collector and base row its own port."""
     cell = drawing.cell(name)
-    pin = drawing.layout.layer(30, 2)
+    pin = drawing.layout.layer(LAYERS["Metal3"][0], PIN)
     pad = next(unit.shapes(pin).each()).dbox
     for row in range(rows):
         for column in range(columns):
