@@ -67,14 +67,13 @@ class Kit:
             lines.append(f"osdi '{self.osdi / model}'")
         return "\n".join(lines) + "\n"
 
-    def model_lines(self, corner, mismatch=False):
-        suffix = "_mismatch" if mismatch else ""
+    def model_lines(self, corner):
         libs = [("cornerMOShv.lib", f"mos_{corner.mos}"),
                 ("cornerMOSlv.lib", f"mos_{corner.mos}"),
                 ("cornerHBT.lib",   f"hbt_{corner.passive}"),
                 ("cornerRES.lib",   f"res_{corner.passive}"),
                 ("cornerCAP.lib",   f"cap_{corner.passive}")]
-        return [f".lib {self.models / name} {section}{suffix}"
+        return [f".lib {self.models / name} {section}"
                 for name, section in libs]
 
     def corner(self, name):

@@ -1,3 +1,4 @@
+dac6_unit collector current at a forced base
 * ----------------------------------------------------------------------------
 * unit_current.sp       collector current of dac6_unit at a forced base
 * ----------------------------------------------------------------------------
