@@ -24,6 +24,7 @@ SEGMENT_PITCH = 1.40
 SEGMENT_Y     = NPN_Y + NPN_ABOVE + 0.42  # EXTB.c keeps 0.31 um to the npn13G2 pSD
 HEAD          = 0.61    # rppd outline beyond the body at each end
 VSS_X         = (13.30, 13.60)
+BASE_RAIL     = (NPN_Y - 1.26, NPN_Y - 1.03)   # under the npn13G2 base strips
 
 WIDTH  = 4 * NPN_HALF_X + GAP
 HEIGHT = SEGMENT_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 0.90 + 0.40
@@ -47,7 +48,7 @@ def draw_unit(drawing, name="dac6_unit"):
         place(cell, npn, x, NPN_Y)
 
     # bases on a Metal2 rail across the tile
-    base_rail = box(0, NPN_Y - 1.26, WIDTH, NPN_Y - 1.03)
+    base_rail = box(0, BASE_RAIL[0], WIDTH, BASE_RAIL[1])
     rect(drawing, cell, "Metal2", base_rail)
     for x in centres:
         for offset in (-0.5, 0.0, 0.5):
@@ -110,6 +111,6 @@ def draw_unit_block(drawing, unit, rows=3, columns=3, name="dac6_unit_abut"):
             label(drawing, cell, "Metal3", pad.moved(x, y), f"C{row}{column}")
     label(drawing, cell, "Metal1", box(0, RAIL[0], columns * WIDTH, RAIL[1]), "VSS")
     for row in range(rows):
-        y = row * HEIGHT + NPN_Y
-        label(drawing, cell, "Metal2", box(0, y - 1.26, columns * WIDTH, y - 1.03), f"B{row}")
+        rail = box(0, BASE_RAIL[0], columns * WIDTH, BASE_RAIL[1]).moved(0, row * HEIGHT)
+        label(drawing, cell, "Metal2", rail, f"B{row}")
     return cell
