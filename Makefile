@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all install layout test signoff clean
+.PHONY: all install fit layout test signoff clean
 
 all: signoff
 
@@ -14,6 +14,15 @@ install: $(BUILD)/.installed
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	mkdir -p $(BUILD) && touch $@
+
+# ============================================================================
+# Mismatch fit
+# ============================================================================
+
+FIT_DEVICES := --device npn13G2 --res rppd --device sg13_lv_nmos --device sg13_hv_nmos
+
+fit: install
+	$(PYTHON) -m kutsize fit --pdk ihp-sg13g2 $(FIT_DEVICES) --runs 40 --seed 7
 
 # ============================================================================
 # Layout

@@ -2,6 +2,7 @@
 # kit.py                process kit paths, models and corners
 # ----------------------------------------------------------------------------
 
+import hashlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,6 +76,18 @@ class Kit:
                 ("cornerCAP.lib",   f"cap_{corner.passive}")]
         return [f".lib {self.models / name} {section}"
                 for name, section in libs]
+
+    def version(self):
+        """Digest of every model file and compiled model that ngspice loads."""
+        digest = hashlib.sha256()
+        for folder in (self.models, self.osdi):
+            for path in sorted(folder.iterdir()):
+                if path.is_file():
+                    digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        return "sha256:" + digest.hexdigest()[:16]
+
+    def section(self, library, name):
+        return f".lib {self.models / library} {name}"
 
     def corner(self, name):
         table = {**CORNERS, **CROSSINGS}

@@ -20,6 +20,10 @@ class SpiceError(Exception):
     pass
 
 
+class SpiceCrash(SpiceError):
+    """ngspice was killed by a signal, so a rerun of the same deck may pass."""
+
+
 def run(deck_text, folder, kit, files=None):
     """Run one deck in its own folder and return the figures it printed."""
     if shutil.which("ngspice") is None:
@@ -35,6 +39,8 @@ def run(deck_text, folder, kit, files=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
+    if result.returncode < 0:
+        raise SpiceCrash(f"ngspice was killed by signal {-result.returncode}, see {folder / 'ngspice.out'}")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.out'}")
     for line in log.splitlines():

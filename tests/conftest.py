@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
+PENDING = ROOT / "signoff" / "pending"
 CELLS = ["dac6_unit", "dac6_switch_1", "dac6_switch_2", "dac6_switch_4", "dac6_switch_8"]
 
 
@@ -27,3 +28,19 @@ def extracted():
     for cell, text in netlists.items():
         assert f".subckt {cell} " in text
     return netlists
+
+
+def listed_misses():
+    rows = set()
+    for line in PENDING.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith("kutsize:miss:") and key != "kutsize:miss:*":
+            rows.add(key.removeprefix("kutsize:miss:"))
+    return rows
+
+
+def passes_or_listed(case, passed, detail=""):
+    """A failing case must stand as a kutsize:miss row, and a passing one must not."""
+    listed = case in listed_misses()
+    assert not (passed and listed), f"{case} passes now; drop kutsize:miss:{case} from signoff/pending"
+    assert passed or listed, f"{case} fails and is not listed as kutsize:miss:{case}: {detail}"

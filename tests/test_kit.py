@@ -44,3 +44,21 @@ def test_model_lines_name_existing_sections():
     for line in kit.model_lines(kit.corner("fast")):
         _, path, section = line.split()
         assert section in open(path).read()
+
+
+def fake_kit(root):
+    for folder in ("models", "osdi"):
+        (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / folder).mkdir(parents=True)
+    (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "a.lib").write_text("* card\n")
+    return root
+
+
+def test_kit_version_follows_the_model_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
+    kit = Kit("ihp-sg13g2")
+    before = kit.version()
+    assert before == Kit("ihp-sg13g2").version()
+    (kit.models / "a.lib").write_text("* card, changed\n")
+    changed = kit.version()
+    (kit.osdi / "b.osdi").write_bytes(b"\0")
+    assert len({before, changed, kit.version()}) == 3

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# __main__.py           kutsize command line
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+
+from kutsize.fit import fitfile
+from kutsize.fit import command as fit_command
+from kutsize.kit import KitError
+from kutsize.runner import RunError
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="kutsize")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    fit = commands.add_parser("fit", help="mismatch Monte Carlo and fitted laws")
+    fit.add_argument("--pdk", default="ihp-sg13g2")
+    fit.add_argument("--device", action="append")
+    fit.add_argument("--res", action="append")
+    fit.add_argument("--runs", type=int)
+    fit.add_argument("--seed", type=int)
+    fit.add_argument("--out", default=str(fitfile.DEFAULT))
+    fit.add_argument("--work", default=str(fit_command.WORK))
+    fit.add_argument("--jobs", type=int)
+    fit.add_argument("--show", metavar="DEVICE")
+    fit.add_argument("--fit", default=str(fitfile.DEFAULT))
+    fit.add_argument("--w", type=float)
+    fit.add_argument("--l", type=float)
+    fit.add_argument("--nx", type=int, default=1)
+    fit.add_argument("--count", type=int, default=1)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        if args.command == "fit":
+            if args.show:
+                fit_command.show(args)
+            else:
+                fit_command.run(args)
+    except (fit_command.UsageError, fitfile.FitFileError, KitError, RunError) as error:
+        print(f"kutsize {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,6 +11,8 @@ make        # installs the package, builds every layout and runs signoff run sig
 make test   # installs the package and runs the tests
 ```
 
+`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json.
+
 The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
 
 ## 2. Sign-off
@@ -26,6 +28,16 @@ The cells built so far are listed in the table below. Their schematics are hand-
 | dac6_unit | array tile, unit current source of two npn13G2 (Nx = 1) on four series rppd segments (w = 0.5 um, l = 9.42 um each, 19.7 kohm in all) | 13.8 um x 13.7 um, stepped at that pitch |
 | dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
 
-## 4. Tests
+## 4. Mismatch fit
+
+`kutsize fit` runs mismatch Monte Carlo on single-device benches with the kit's mismatch model sections and fits each parameter with its own law. The result, tests/cases/fit_sg13g2.json, is the only source of mismatch coefficients for sizing. Its method and coefficients are given in doc/mismatch_fit.md. The fitted sigma of a device at any size is printed by a query such as the ones below.
+
+```
+kutsize fit --show rppd --w 0.5 --l 9.42
+kutsize fit --show npn13G2 --nx 1 --count 4
+kutsize fit --show sg13_hv_nmos --w 8 --l 0.45
+```
+
+## 5. Tests
 
 `make test` runs the project's own tests with pytest. The cell benches in benches/cell run in build/tests, one folder for each ngspice run.
