@@ -33,7 +33,7 @@ The file also holds the squared coefficients and their covariance, so that `kuts
 
 ## 3. Results
 
-The coefficients of the committed file are given in the table below, from `make fit` on kit version sha256:2d1a1a96b891f793.
+The coefficients of the committed file are given in the table below, from `make fit` at commit 2af9e53 on kit version sha256:2d1a1a96b891f793.
 
 | Device | Parameter | Coefficients (95% interval) | Chi-square | Law |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ tests/test_fit_crosscheck.py compares the fit with the model cards, and each com
 | Device | Card | Check |
 |---|---|---|
 | npn13G2 | area agauss(1, 0.1) | B and the predicted sigma at every Nx hold 0.1 |
-| rppd | smm_rsh = 1.5% um, smm_w = smm_l = 0.01 um^1.5 | Arsh and Aw hold the card, the law holds the card's sigma at every geometry, and the mean shift of the gauss(1, 1) draws matches the card (chi-square 18.9 on 11, limit 31.3). Al is checked through the mean shift, because its sigma term is at most 7% of the variance |
+| rppd | smm_rsh = 1.5% um, smm_w = smm_l = 0.01 um^1.5 | Arsh and Aw hold the card, the law holds the card's sigma at every geometry, and the mean shift of the gauss(1, 1) draws matches the card (chi-square 18.9 on 11, limit 31.3, from `python3 -m pytest -s tests/test_fit_crosscheck.py` at commit 2af9e53). Al is checked through the mean shift, because its sigma term is at most 7% of the variance |
 | sg13_lv_nmos, sg13_hv_nmos | delvto_mm = 3.9 and 7 mV um | the predicted sigma(Vt) holds delvto_mm / sqrt(W L) times gm / (gm + gds) of the diode, which is 0.96 to 0.97 |
 
 The diode connection moves the drain with the gate, so a threshold shift is read through gm / (gm + gds), and the fitted Avt is about 3% under the card's delvto_mm. A fit with every term going as 1/area instead of 1/sqrt(area) is rejected for rppd and for both Vt laws, and it fits npn13G2 IS as well as the area law does, because the area term is not resolved there.
