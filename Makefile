@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all install fit layout test signoff clean
+.PHONY: all install fit cell prove layout test signoff clean
 
 all: signoff
 
@@ -23,6 +23,18 @@ FIT_DEVICES := --device npn13G2 --res rppd --device sg13_lv_nmos --device sg13_h
 
 fit: install
 	$(PYTHON) -m kutsize fit --pdk ihp-sg13g2 $(FIT_DEVICES) --runs 40 --seed 7
+
+# ============================================================================
+# Unit sizing
+# ============================================================================
+
+CELL_GOAL := --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95
+
+cell: install
+	$(PYTHON) -m kutsize cell $(CELL_GOAL)
+
+prove: install
+	$(PYTHON) -m kutsize cell $(CELL_GOAL) --prove
 
 # ============================================================================
 # Layout

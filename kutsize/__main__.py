@@ -5,6 +5,9 @@
 import argparse
 import sys
 
+from kutsize.cell import command as cell_command
+from kutsize.cell.proof import ProofError
+from kutsize.cell.sizing import SizingError
 from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
 from kutsize.kit import KitError
@@ -30,18 +33,23 @@ def parser():
     fit.add_argument("--l", type=float)
     fit.add_argument("--nx", type=int, default=1)
     fit.add_argument("--count", type=int, default=1)
+
+    cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof")
+    cell_command.add_arguments(cell)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        if args.command == "fit":
-            if args.show:
-                fit_command.show(args)
-            else:
-                fit_command.run(args)
-    except (fit_command.UsageError, fitfile.FitFileError, KitError, RunError) as error:
+        if args.command == "cell":
+            return cell_command.run(args)
+        if args.show:
+            fit_command.show(args)
+        else:
+            fit_command.run(args)
+    except (fit_command.UsageError, cell_command.UsageError, fitfile.FitFileError, KitError,
+            RunError, SizingError, ProofError) as error:
         print(f"kutsize {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -54,6 +54,8 @@ def describe(job):
 
 
 class Progress:
+    SHORT = 20
+
     def __init__(self, total, label, stream=sys.stderr):
         self.total, self.label, self.stream = total, label, stream
         self.done = 0
@@ -62,6 +64,8 @@ class Progress:
 
     def tick(self):
         self.done += 1
+        if self.total < self.SHORT:
+            return
         if self.live:
             end = "\n" if self.done == self.total else ""
             self.stream.write(f"\r{self.label}: {self.done} of {self.total} runs{end}")

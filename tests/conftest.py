@@ -8,9 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from kutsize.fit import fitfile
+from kutsize.kit import Kit
+
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 PENDING = ROOT / "signoff" / "pending"
+FIT = ROOT / "tests" / "cases" / "fit_sg13g2.json"
 CELLS = ["dac6_unit", "dac6_switch_1", "dac6_switch_2", "dac6_switch_4", "dac6_switch_8"]
 
 
@@ -44,3 +48,14 @@ def passes_or_listed(case, passed, detail=""):
     listed = case in listed_misses()
     assert not (passed and listed), f"{case} passes now; drop kutsize:miss:{case} from signoff/pending"
     assert passed or listed, f"{case} fails and is not listed as kutsize:miss:{case}: {detail}"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def content(kit):
+    """The committed fit file, read against the installed kit."""
+    return fitfile.load(FIT, kit)

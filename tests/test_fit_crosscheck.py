@@ -11,24 +11,12 @@ import pytest
 from scipy import stats
 
 from kutsize import spice
-from kutsize.fit import benches, fitfile, laws
-from kutsize.kit import Kit
+from kutsize.fit import benches, laws
 
 from conftest import passes_or_listed
 
 ROOT = Path(__file__).resolve().parents[1]
-FIT = ROOT / "tests" / "cases" / "fit_sg13g2.json"
 RUNS = ROOT / "build" / "tests" / "fit_crosscheck"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit("ihp-sg13g2")
-
-
-@pytest.fixture(scope="module")
-def content(kit):
-    return fitfile.load(FIT, kit)
 
 
 def card_value(path, pattern):

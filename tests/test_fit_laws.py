@@ -164,6 +164,13 @@ def test_missing_raw_figures_fail(good):
         fitfile.load(good)
 
 
+def test_coefficient_without_its_square_fails(good):
+    edited(good, lambda c: c["devices"]["sg13_lv_nmos"]["parameters"]["Vt"]["coefficients"]["A"]
+           .update(value=0.0078))
+    with pytest.raises(fitfile.FitFileError, match="disagrees with its squared coefficient"):
+        fitfile.load(good)
+
+
 def test_garbled_number_fails(good):
     edited(good, lambda c: c["devices"]["sg13_lv_nmos"]["parameters"]["Vt"]["squares"].__setitem__(0, "x"))
     with pytest.raises(fitfile.FitFileError, match="squared coefficients"):

@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from kutsize import spice
-from kutsize.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cell" / "switch_margin.sp"
@@ -114,11 +113,6 @@ def table(figures, corner_name):
 # ============================================================================
 # Tests
 # ============================================================================
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit("ihp-sg13g2")
-
 
 @pytest.fixture(scope="module")
 def results():

@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 from kutsize import spice
-from kutsize.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "cell" / "unit_current.sp"
@@ -93,11 +92,6 @@ def simulate(kit, folder, cell_text):
 # ============================================================================
 # Tests
 # ============================================================================
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit("ihp-sg13g2")
-
 
 @pytest.fixture(scope="module")
 def figures(kit):

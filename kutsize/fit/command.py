@@ -4,7 +4,6 @@
 
 import math
 import shutil
-import sys
 from pathlib import Path
 
 import numpy as np

@@ -125,3 +125,7 @@ def check_parameter(record, path, where):
          and all(isinstance(row, list) and len(row) == size and all(map(number, row))
                  for row in covariance), path, where, f"has no {size} x {size} covariance")
     need(isinstance(record.get("law_fits"), bool), path, where, "does not say whether its law fits")
+    for name, square in zip(LAWS[law].coefficients, squares):
+        root = math.sqrt(max(square, 0.0))
+        need(abs(coefficients[name]["value"] - root) <= 1e-4 * root + 1e-15, path, f"{where}.{name}",
+             "disagrees with its squared coefficient")

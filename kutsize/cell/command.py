@@ -1,0 +1,259 @@
+# ----------------------------------------------------------------------------
+# command.py            kutsize cell: unit sizing, its report and proof
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from kutsize.cell import linearity, mos, proof, sizing
+from kutsize.fit import fitfile
+from kutsize.kit import CORNERS, Kit
+
+REPORT = Path("build/reports/dac6_unit.json")
+AGREEMENT = Path("build/reports/dac6_agreement.json")
+WORK = Path("build/cell")
+SWITCH_UNITS = (1, 2, 4, 8)
+NEEDED = ("npn13G2", "rppd", "sg13_lv_nmos", "sg13_hv_nmos")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+class UsageError(Exception):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*", text)
+    if match is None:
+        raise UsageError(f"cannot read '{text}' as a number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def validate(args):
+    if args.bits is None or args.bits < 1:
+        raise UsageError("--bits must be 1 or more")
+    if args.bits == 1:
+        raise UsageError("--bits 1 gives no INL or DNL against the endpoint line, so nothing sizes the unit")
+    try:
+        unary, binary = linearity.parse_split(args.split or "", args.bits)
+    except ValueError as error:
+        raise UsageError(f"--split: {error}") from None
+    lsb = value(args.lsb or "")
+    if lsb <= 0:
+        raise UsageError("--lsb must be positive")
+    if not 0 < args.yield_ < 1:
+        raise UsageError("--yield must lie between 0 and 1")
+    for name in ("inl", "dnl", "dominance"):
+        if getattr(args, name) <= 0:
+            raise UsageError(f"--{name} must be positive")
+    if args.margin < 1:
+        raise UsageError("--margin must be 1 or more")
+    if args.emitters is not None and (args.emitters < 2 or args.emitters % 2):
+        raise UsageError("--emitters must be even and 2 or more, so that the halving fault can halve it")
+    return unary, binary, lsb
+
+
+# ============================================================================
+# Report rows
+# ============================================================================
+
+class Report:
+    """Printed rows, each kept with its unit for the JSON report."""
+
+    def __init__(self):
+        self.lines = []
+        self.figures = {}
+
+    def title(self, text):
+        self.lines.append("")
+        self.lines.append(text)
+
+    def row(self, key, label, number, unit="", scale=1.0, digits=4, note="", shown=None):
+        self.figures[key] = {"value": number, "unit": unit}
+        shown = shown or ("%" if unit == "1" and scale == 100 else unit)
+        text = f"{number * scale:.{digits}g}" if isinstance(number, float) else str(number)
+        self.lines.append(f"  {label:34s} {text:>10s} {shown:5s} {note}".rstrip())
+
+    def text(self, line):
+        self.lines.append(line)
+
+
+def unit_rows(report, chosen, resistor, current, dominance, margin):
+    report.title("Unit")
+    report.row("emitters", "npn13G2 instances M (Nx = 1)", chosen["emitters"])
+    report.row("rppd_w", "rppd width", resistor.width, "um")
+    report.row("rppd_l", "rppd length of each segment", resistor.length, "um")
+    report.row("rppd_segments", "rppd segments in series", resistor.segments)
+    report.row("r", "R at typ", resistor.ohm / 1e3, "kohm")
+    report.row("ir_drop", "I R at typ, emitter current", current / chosen["alpha"] * resistor.ohm, "V")
+    report.row("gm_r", "gm R, gm = IC / VT", chosen["gm_r"])
+    report.row("alpha", "alphaF", chosen["alpha"], digits=6)
+    report.row("is_term", "IS term", chosen["is_term"], "1", 100)
+    report.row("alpha_term", "alphaF term", chosen["alpha_term"], "1", 100)
+    report.row("resistor_term", "resistor term", chosen["resistor_term"], "1", 100)
+    report.row("sigma", "predicted sigma(I)/I", chosen["sigma"], "1", 100)
+    report.row("ratio", "resistor term over IS term", chosen["ratio"])
+    report.row("ratio_bound", "the same at the fit's bounds", chosen["ratio_bound"],
+               note=f"(at least {dominance:g})")
+    report.row("margin", "required sigma over predicted", chosen["margin"],
+               note=f"(at least {margin:g})")
+    report.row("area", "device area, npn13G2 and rppd", chosen["area_um2"], "um2")
+
+
+def candidate_rows(report, table, chosen, resistor):
+    report.title(f"Candidates at R = {resistor.ohm / 1e3:.2f} kohm")
+    report.text(f"  {'M':>3s} {'IS term':>9s} {'R term':>9s} {'ratio':>7s} {'bound':>7s} "
+                f"{'sigma':>9s} {'area':>8s}")
+    report.figures["candidates"] = []
+    for row in table:
+        mark = "  chosen" if row is chosen else ""
+        report.text(f"  {row['emitters']:3d} {100 * row['is_term']:7.3f} % {100 * row['resistor_term']:7.3f} % "
+                    f"{row['ratio']:7.3f} {row['ratio_bound']:7.3f} {100 * row['sigma']:7.3f} % "
+                    f"{row['area_um2']:6.0f} um2{mark}")
+        report.figures["candidates"].append({key: {"value": row[key], "unit": unit} for key, unit in
+                                             (("emitters", ""), ("is_term", "1"), ("resistor_term", "1"),
+                                              ("ratio", ""), ("ratio_bound", ""), ("sigma", "1"),
+                                              ("area_um2", "um2"))})
+
+
+def mos_rows(report, unit, chosen):
+    report.title("MOS comparison, sg13_lv_nmos at the same current and sigma")
+    report.row("mos_w", "W", unit["w_um"], "um")
+    report.row("mos_l", "L", unit["l_um"], "um")
+    report.row("mos_overdrive", "VGS - Vt", unit["overdrive_v"], "V")
+    report.row("mos_sigma", "predicted sigma(I)/I", unit["sigma"], "1", 100)
+    report.row("mos_area", "gate area W L", unit["area_um2"], "um2")
+    report.row("npn_area", "npn13G2 unit device area", chosen["area_um2"], "um2")
+
+
+def switch_rows(report, checks):
+    worst = min(checks, key=lambda check: check["margin_decades"])
+    report.title(f"Switch check, off switch at a 4-sigma offset, AVDD = {worst['avdd']:g} V")
+    for check in checks:
+        report.row(f"switch_{check['units']}_off_lsb", f"off current, cell of {check['units']} units",
+                   check["off_lsb"], "LSB", digits=3)
+    report.row("switch_offset", f"4-sigma offset, cell of {worst['units']} units",
+               worst["offset_4sigma_v"], "V", scale=1e3, digits=3, shown="mV")
+    report.row("switch_margin", "margin to 0.01 LSB, worst cell", worst["margin_decades"], "decades",
+               digits=3)
+    floor = max(checks, key=lambda check: check["floor_lsb"])
+    report.row("switch_floor_lsb", f"leakage floor, cell of {floor['units']} units",
+               floor["floor_lsb"], "LSB", digits=3, note="(model, gate at -0.5 V)")
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def run(args):
+    unary, binary, lsb = validate(args)
+    kit = Kit(args.pdk)
+    content = fitfile.load(args.fit, kit)
+    missing = [name for name in NEEDED if name not in content["devices"]]
+    if missing:
+        raise fitfile.FitFileError(f"fit file {args.fit} lacks {', '.join(missing)}; run make fit")
+    work = Path(args.work)
+
+    report = Report()
+    report.text(f"dac6 unit: {args.bits} bits {args.split}, LSB {lsb * 1e6:g} uA, INL {args.inl:g} LSB "
+                f"and DNL {args.dnl:g} LSB at {args.yield_:.0%} yield")
+    report.text(f"fit {args.fit}, kit {kit.name} {content['kit_version']}")
+
+    # requirement
+    closed = linearity.closed_form_sigma(args.bits, args.inl, args.yield_)
+    inl_only = linearity.monte_carlo_sigma(args.bits, unary, binary, args.inl, args.yield_)
+    required = linearity.monte_carlo_sigma(args.bits, unary, binary, args.inl, args.yield_, dnl=args.dnl)
+    report.title("Required sigma(I)/I of a unit")
+    report.row("required_closed_form", "closed form, INL", closed, "1", 100)
+    report.row("required_mc_inl", "Monte Carlo, INL", inl_only, "1", 100)
+    report.row("required", "Monte Carlo, INL and DNL", required, "1", 100, note="(used)")
+
+    # unit
+    slope, head = sizing.resistor_line(kit, work)
+    alpha = sizing.alpha_nominal(content)
+    resistor = sizing.choose_resistor(slope, head, lsb / alpha)
+    chosen, table = sizing.choose(content, resistor, lsb, required, args.dominance, args.margin,
+                                  args.emitters)
+    unit_rows(report, chosen, resistor, lsb, args.dominance, args.margin)
+    if args.emitters:
+        broken = [rule for rule, holds in (("the dominance rule", chosen["dominates"]),
+                                           ("the required sigma with margin", chosen["meets"]))
+                  if not holds]
+        report.text(f"  M = {args.emitters} is set by --emitters"
+                    + (f" and misses {' and '.join(broken)}" if broken else " and meets both rules"))
+    candidate_rows(report, table, chosen, resistor)
+
+    # comparison and switch
+    mos_unit = mos.size_mos_unit(content, lsb, chosen["sigma"])
+    mos_rows(report, mos_unit, chosen)
+    avdd = min(corner.avdd for corner in CORNERS.values())
+    checks = []
+    for units in SWITCH_UNITS:
+        check = mos.switch_check(kit, content, units, avdd, work / "switch", lsb=lsb)
+        checks.append(dict(check, units=units, avdd=avdd))
+    switch_rows(report, checks)
+
+    print("\n".join(report.lines))
+    inputs = {"bits": args.bits, "split": args.split, "lsb": lsb, "inl": args.inl, "dnl": args.dnl,
+              "yield": args.yield_, "dominance": args.dominance, "margin": args.margin,
+              "emitters": args.emitters, "fit": str(args.fit), "pdk": args.pdk}
+    content_out = {"inputs": inputs, "kit": kit.name, "kit_version": content["kit_version"],
+                   "figures": report.figures,
+                   "switch": checks, "mos": mos_unit}
+    fitfile.write(args.report, content_out)
+    print(f"\nwrote {args.report}")
+
+    failed = [check for check in checks if not check["passes"]]
+    if failed:
+        print(f"FAIL switch_margin: the off switch passes {failed[0]['off_lsb']:.3g} LSB "
+              f"in the cell of {failed[0]['units']} units")
+        return 1
+    if args.prove:
+        return agreement(kit, content, resistor, lsb, chosen, table, args, work)
+    return 0
+
+
+def agreement(kit, content, resistor, lsb, chosen, table, args, work):
+    other = proof.second_emitters(chosen["emitters"])
+    printed = {row["emitters"]: row["sigma"] for row in table
+               if row["emitters"] in (chosen["emitters"], other)}
+    results = proof.prove(kit, resistor, lsb, printed, work / "proof")
+
+    print("\nAgreement proof, 16 units over 200 seeds at each emitter count")
+    print(f"  {'M':>3s} {'samples':>8s} {'printed':>9s} {'simulated':>10s} {'sigma ratio':>12s} "
+          f"{'residual':>9s} {'residual ratio':>15s}")
+    for result in results.values():
+        print(f"  {result['emitters']:3d} {result['samples']:8d} {100 * result['printed_sigma']:7.3f} % "
+              f"{100 * result['simulated_sigma']:8.3f} % {result['sigma_ratio']:12.3f} "
+              f"{100 * result['residual_rms']:7.3f} % {result['residual_ratio']:15.3f}")
+    fitfile.write(args.agreement, {"kit_version": content["kit_version"], "limit": proof.LIMIT,
+                                   "results": list(results.values())})
+
+    failures = []
+    for result in results.values():
+        for figure, passes in (("sigma_ratio", "sigma_passes"), ("residual_ratio", "residual_passes")):
+            verdict = "PASS" if result[passes] else "FAIL"
+            line = (f"{verdict} {figure} {result[figure]:.3f} at M = {result['emitters']} "
+                    f"(limit {proof.LIMIT})")
+            print(line)
+            if not result[passes]:
+                failures.append(line)
+    print(f"wrote {args.agreement}")
+    return 1 if failures else 0
+
+
+def add_arguments(parser):
+    parser.add_argument("--bits", type=int)
+    parser.add_argument("--split")
+    parser.add_argument("--lsb")
+    parser.add_argument("--inl", type=float, default=0.5)
+    parser.add_argument("--dnl", type=float, default=0.3)
+    parser.add_argument("--yield", dest="yield_", type=float, default=0.95)
+    parser.add_argument("--dominance", type=float, default=1.25)
+    parser.add_argument("--margin", type=float, default=2.0)
+    parser.add_argument("--fit", default=str(fitfile.DEFAULT))
+    parser.add_argument("--pdk", default="ihp-sg13g2")
+    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--agreement", default=str(AGREEMENT))
+    parser.add_argument("--work", default=str(WORK))
+    parser.add_argument("--emitters", type=int)
+    parser.add_argument("--prove", action="store_true")

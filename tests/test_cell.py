@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# test_cell.py          kutsize cell: sizing, report and agreement proof
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from kutsize.__main__ import main
+from kutsize.cell import proof, relation, sizing
+from kutsize.fit import fitfile
+from kutsize.kit import Kit
+
+ROOT = Path(__file__).resolve().parents[1]
+FIT = ROOT / "tests" / "cases" / "fit_sg13g2.json"
+GOAL = ["--bits", "6", "--split", "3u3b", "--lsb", "20u", "--inl", "0.5", "--yield", "0.95"]
+
+
+@pytest.fixture()
+def cell(capsys, tmp_path):
+    def call(*args, fit=FIT):
+        capsys.readouterr()
+        code = main(["cell", *map(str, args), "--fit", str(fit), "--work", str(tmp_path / "work"),
+                     "--report", str(tmp_path / "unit.json"),
+                     "--agreement", str(tmp_path / "agreement.json")])
+        captured = capsys.readouterr()
+        return code, captured.out, captured.err
+    return call
+
+
+# ============================================================================
+# Relation and decision
+# ============================================================================
+
+def test_relation_matches_a_hand_calculation():
+    gm_r, alpha = 15.5, 0.9987
+    loop = 15.5 / 0.9987
+    hand = 0.05 / (1 + loop) + loop / (1 + loop) * (0.001 - 0.01)
+    assert relation.predict(gm_r, alpha, 0.05, 0.001, 0.01) == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(-0.0054286, abs=1e-7)
+    total = relation.terms(gm_r, alpha, 0.05, 0.0, 0.0047)
+    assert total["is"] == pytest.approx(0.05 / 16.5204, rel=1e-4)
+    assert total["resistor"] == pytest.approx(0.0047 * 15.5204 / 16.5204, rel=1e-4)
+
+
+@pytest.mark.parametrize("printed, passes", [(1.2499, True), (1.2501, False), (0.7501, True),
+                                             (0.7499, False)])
+def test_sigma_decision_just_past_the_limit(printed, passes):
+    assert proof.decide(printed, 1.0, 0.1)["sigma_passes"] is passes
+
+
+@pytest.mark.parametrize("residual, passes", [(0.2499, True), (0.2501, False)])
+def test_residual_decision_just_past_the_limit(residual, passes):
+    assert proof.decide(1.0, 1.0, residual)["residual_passes"] is passes
+
+
+@pytest.mark.parametrize("simulated", [0.0, float("nan"), -1.0])
+def test_missing_simulated_sigma_fails(simulated):
+    with pytest.raises(proof.ProofError):
+        proof.decide(1.0, simulated, 0.1)
+
+
+# ============================================================================
+# Arguments and fit file
+# ============================================================================
+
+@pytest.mark.parametrize("change, message", [
+    ({"--bits": "0"}, "--bits must be 1 or more"),
+    ({"--bits": "1", "--split": "1b"}, "--bits 1 gives no INL or DNL"),
+    ({"--split": "3u2b"}, "--split"),
+    ({"--split": "3x3b"}, "--split"),
+    ({"--yield": "0"}, "--yield must lie between 0 and 1"),
+    ({"--yield": "1"}, "--yield must lie between 0 and 1"),
+    ({"--yield": "1.5"}, "--yield must lie between 0 and 1"),
+    ({"--lsb": "0"}, "--lsb must be positive"),
+    ({"--lsb": "-0.00002"}, "--lsb must be positive"),
+    ({"--lsb": "20x"}, "cannot read '20x'"),
+    ({"--emitters": "3"}, "--emitters must be even"),
+    ({"--emitters": "0"}, "--emitters must be even"),
+])
+def test_bad_arguments_fail_and_write_nothing(cell, tmp_path, change, message):
+    args = list(GOAL) + ["--emitters", "4"]
+    for key, text in change.items():
+        args[args.index(key) + 1] = text
+    code, out, err = cell(*args)
+    assert code == 2 and message in err
+    assert not (tmp_path / "unit.json").exists()
+
+
+def test_unknown_kit_fails(cell, tmp_path):
+    code, out, err = cell(*GOAL, "--pdk", "nokit")
+    assert code == 2 and "unknown process kit 'nokit'" in err
+    assert not (tmp_path / "unit.json").exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:len(text) // 2], "not readable JSON"),
+    (lambda text: "garbled\n" + text, "not readable JSON"),
+    (lambda text: text.replace('"law": "r3_cmc"', '"law": "quartic"'), "unknown law 'quartic'"),
+    (lambda text: text.replace('"kit_version": "sha256:', '"kit_version": "sha256:0'), "run make fit again"),
+])
+def test_damaged_fit_file_stops_cell(cell, tmp_path, damage, message):
+    fit = tmp_path / "fit.json"
+    fit.write_text(damage(FIT.read_text()))
+    code, out, err = cell(*GOAL, fit=fit)
+    assert code == 2 and message in err
+    assert not (tmp_path / "unit.json").exists()
+
+
+def test_fit_file_without_a_device_stops_cell(cell, tmp_path):
+    content = json.loads(FIT.read_text())
+    del content["devices"]["sg13_hv_nmos"]
+    fit = tmp_path / "fit.json"
+    fit.write_text(json.dumps(content))
+    code, out, err = cell(*GOAL, fit=fit)
+    assert code == 2 and "lacks sg13_hv_nmos" in err
+
+
+# ============================================================================
+# Sizing and report
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cell")
+    code = main(["cell", *GOAL, "--fit", str(FIT), "--work", str(folder / "work"),
+                 "--report", str(folder / "unit.json")])
+    assert code == 0
+    return json.loads((folder / "unit.json").read_text())
+
+
+def test_report_holds_inputs_kit_and_figures(sized):
+    assert sized["kit_version"] == json.loads(FIT.read_text())["kit_version"]
+    assert sized["inputs"]["lsb"] == pytest.approx(20e-6)
+    figures = sized["figures"]
+    for key in ("emitters", "rppd_w", "rppd_l", "rppd_segments", "r", "gm_r", "is_term",
+                "alpha_term", "resistor_term", "sigma", "required", "required_closed_form",
+                "mos_w", "mos_l", "mos_area", "switch_margin"):
+        assert "value" in figures[key] and "unit" in figures[key], key
+
+
+def test_choice_follows_the_rules(sized):
+    figures = sized["figures"]
+    assert figures["emitters"]["value"] % 2 == 0
+    assert figures["ir_drop"]["value"] <= 0.4
+    assert figures["ratio_bound"]["value"] >= 1.25
+    smaller = [row for row in figures["candidates"]
+               if row["emitters"]["value"] < figures["emitters"]["value"]]
+    assert all(row["ratio_bound"]["value"] < 1.25 for row in smaller)
+    print(f"\nM = {figures['emitters']['value']}, R = {figures['r']['value']:.2f} kohm, "
+          f"sigma {100 * figures['sigma']['value']:.3f}%")
+
+
+# ============================================================================
+# Agreement proof
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def proved(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("proof")
+    code = main(["cell", *GOAL, "--fit", str(FIT), "--work", str(folder / "work"),
+                 "--report", str(folder / "unit.json"), "--agreement", str(folder / "agreement.json"),
+                 "--prove"])
+    return code, json.loads((folder / "agreement.json").read_text())
+
+
+def test_agreement_proof_passes(proved):
+    code, agreement = proved
+    for result in agreement["results"]:
+        print(f"\nM = {result['emitters']}: printed {100 * result['printed_sigma']:.3f}%, simulated "
+              f"{100 * result['simulated_sigma']:.3f}% over {result['samples']} samples, residual "
+              f"{100 * result['residual_rms']:.4f}%")
+    assert code == 0
+    assert len(agreement["results"]) == 2
+    assert all(r["samples"] == proof.UNITS * proof.SEEDS for r in agreement["results"])
+
+
+def doubled(path, device, parameter, name):
+    """A copy of the fit file with one coefficient doubled, its squares and covariance with it."""
+    content = json.loads(FIT.read_text())
+    record = content["devices"][device]["parameters"][parameter]
+    index = list(record["coefficients"]).index(name)
+    entry = record["coefficients"][name]
+    entry["value"] *= 2
+    entry["interval"] = [2 * bound for bound in entry["interval"]]
+    record["squares"][index] *= 4
+    for row in range(len(record["covariance"])):
+        record["covariance"][row][index] *= 4
+        record["covariance"][index][row] *= 4
+    path.write_text(json.dumps(content))
+    return path
+
+
+@pytest.mark.parametrize("device, parameter, name", [("rppd", "R", "Arsh"), ("rppd", "R", "Aw"),
+                                                      ("npn13G2", "IS", "B")])
+def test_doubled_coefficient_fails_the_sigma_comparison(proved, tmp_path, device, parameter, name):
+    _, agreement = proved
+    content = fitfile.load(doubled(tmp_path / "fit.json", device, parameter, name))
+    kit = Kit("ihp-sg13g2")
+    slope, head = sizing.resistor_line(kit, tmp_path / "work")
+    resistor = sizing.choose_resistor(slope, head, 20e-6 / sizing.alpha_nominal(content))
+    for result in agreement["results"]:
+        printed = sizing.candidate(content, resistor, result["emitters"], 20e-6, 0.03, 1.25, 2.0)
+        decision = proof.decide(printed["sigma"], result["simulated_sigma"], result["residual_rms"])
+        print(f"\n{name} doubled, M = {result['emitters']}: printed {100 * printed['sigma']:.3f}%, "
+              f"simulated {100 * result['simulated_sigma']:.3f}%, ratio {decision['sigma_ratio']:.2f}")
+        assert not decision["sigma_passes"]
