@@ -38,6 +38,14 @@ kutsize fit --show npn13G2 --nx 1 --count 4
 kutsize fit --show sg13_hv_nmos --w 8 --l 0.45
 ```
 
-## 5. Tests
+## 5. Unit sizing
+
+`kutsize cell` sizes the unit current source from the fitted laws, compares it with an sg13_lv_nmos unit of the same current and sigma, and checks the leakage of the off switch. `make cell` runs it for dac6 and writes build/reports/dac6_unit.json, and `make prove` adds the agreement proof, which checks the predicted sigma sample by sample against Monte Carlo. The method and the figures are given in doc/unit_sizing.md.
+
+```
+kutsize cell --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95 --prove
+```
+
+## 6. Tests
 
 `make test` runs the project's own tests with pytest. The cell benches in benches/cell run in build/tests, one folder for each ngspice run.
