@@ -69,4 +69,4 @@ A fit file with Arsh, Aw or the IS coefficient B doubled prints a sigma that mis
 
 For comparison, an sg13_lv_nmos unit of the same current and sigma is sized with the relation of section "Mismatch Effects in MOSFET Current Mirrors", dID/ID = dbeta/beta - 2 dVt / (VGS - Vt), at an overdrive of 0.3 V, which keeps 0.1 V between VDSsat and the 0.4 V that the npn13G2 unit gives to its degeneration. It comes to W = 5.60 um and L = 4.22 um, a gate area of 23.6 um2 against the 251 um2 of the npn13G2 unit, with 0.537% predicted, and its Vt term is 95% of its variance. A Monte Carlo of 16 units sized the same way for 0.54% (5.57 um x 4.20 um) over 25 seeds gives 0.564% against 0.540% predicted (tests/test_cell_mos.py).
 
-The off switch of each cell is checked with the offset expression of section "Input Offset Voltage of Source-Coupled MOS Pair" at 4 sigma, with the gates at VSS and at AVDD = 3.0 V, at the hot corner's ff models and 125 C. The beta law of sg13_hv_nmos is rejected by its chi-square, so the check takes the larger of the law's upper bound and the measured sigma at L = 0.5 um (0.84%). The 4-sigma offset is 21.4 mV for the 1-unit cell and 8.4 mV for the 8-unit cell, and the off current is at most 3.8e-25 LSB, 22.4 decades under 0.01 LSB. The subthreshold expression omits the drain junction, and the model itself gives 1.9e-7 LSB for the 8-unit switch with its gate at -0.5 V, which is still 4.7 decades under the limit.
+The off switch of each cell is checked with the offset expression of section "Input Offset Voltage of Source-Coupled MOS Pair" at 4 sigma, with the gates at VSS and at AVDD = 3.0 V, at the hot corner's ff models and 125 C. The beta law of sg13_hv_nmos is rejected by its chi-square, so the check takes the larger of the law's upper bound and the measured sigma at L = 0.5 um (0.84%). The 4-sigma offset is 8.4 mV for the 8-unit cell and 21.4 mV for the 1-unit cell (tests/test_cell_mos.py), and the off current is at most 3.8e-25 LSB, 22.4 decades under 0.01 LSB. The subthreshold expression omits the drain junction, and the model itself gives 1.9e-7 LSB for the 8-unit switch with its gate at -0.5 V, which is still 4.7 decades under the limit.
