@@ -35,9 +35,16 @@ CORNERS = {
     "hot":  Corner("hot",  "ff", "bcs", 3.6, 1.32, 125),
 }
 
-# slow MOS and passives at the cold end of the range, design-review finding 5
+# crossings that the pin ranges allow, run outside the specification's rows:
+# slow at the cold end, fast and hot at the low supply, and passives against
+# transistors at both temperature ends, each with the transistors' own supply
 CROSSINGS = {
-    "slow_cold": Corner("slow_cold", "ss", "wcs", 3.0, 1.08, -40),
+    "slow_cold":     Corner("slow_cold",     "ss", "wcs", 3.0, 1.08, -40),
+    "fast_hot_low":  Corner("fast_hot_low",  "ff", "bcs", 3.0, 1.08, 125),
+    "ss_bcs_cold":   Corner("ss_bcs_cold",   "ss", "bcs", 3.0, 1.08, -40),
+    "ss_bcs_hot":    Corner("ss_bcs_hot",    "ss", "bcs", 3.0, 1.08, 125),
+    "ff_wcs_cold":   Corner("ff_wcs_cold",   "ff", "wcs", 3.6, 1.32, -40),
+    "ff_wcs_hot":    Corner("ff_wcs_hot",    "ff", "wcs", 3.6, 1.32, 125),
 }
 
 

@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 PENDING = ROOT / "signoff" / "pending"
 FIT = ROOT / "tests" / "cases" / "fit_sg13g2.json"
-CELLS = ["dac6_unit", "dac6_switch_1", "dac6_switch_2", "dac6_switch_4", "dac6_switch_8"]
+CELLS = tomllib.loads((ROOT / "signoff" / "dac6.toml").read_text())["library"]["cells"]
 
 
 @pytest.fixture(scope="session")

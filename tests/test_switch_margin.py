@@ -23,6 +23,7 @@ VDSSAT_SLOW = 0.2
 SWITCH_PER_UNIT = 8e-6
 FINGER_MIN = 0.3e-6
 GRID = 10e-9
+CURRENTS = ".param iref = 20u\n.param isink = 20u\n"
 
 DEVICE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\w+=\S+)+)\s*$")
 SCALE = {"u": 1e-6, "n": 1e-9}
@@ -67,7 +68,7 @@ def geometry(params):
 def simulate(kit, corner_name, folder, cells=None):
     corner = kit.corner(corner_name)
     files = {"models.inc": "\n".join(kit.model_lines(corner)) + "\n",
-             "corner.inc": f".temp {corner.temp}\n.param avdd = {corner.avdd}\n"}
+             "corner.inc": f".temp {corner.temp}\n.param avdd = {corner.avdd}\n" + CURRENTS}
     for units in SIZES:
         files[f"dac6_switch_{units}.spice"] = (cells or {}).get(units, cell_text(units))
     files["dac6_unit.spice"] = (CELLS / "dac6_unit.spice").read_text()
@@ -211,7 +212,7 @@ def test_missing_ngspice_fails_the_run(kit, monkeypatch, tmp_path):
 
 def node_bench(text):
     """The bench without its device probes, which name schematic devices."""
-    probed = {"cascode", "switch", "vdss"}
+    probed = {"cascode", "switch", "vdss", "refcas", "follower"}
     kept = []
     for line in text.splitlines():
         if "@n." in line:
@@ -227,7 +228,7 @@ def test_extracted_cells_hold_the_schematic_bias(kit, results, extracted, corner
     schematic = figures_at(kit, results, corner_name)
     corner = kit.corner(corner_name)
     files = {"models.inc": "\n".join(kit.model_lines(corner)) + "\n",
-             "corner.inc": f".temp {corner.temp}\n.param avdd = {corner.avdd}\n",
+             "corner.inc": f".temp {corner.temp}\n.param avdd = {corner.avdd}\n" + CURRENTS,
              "dac6_unit.spice": (CELLS / "dac6_unit.spice").read_text()}
     for units in SIZES:
         files[f"dac6_switch_{units}.spice"] = extracted[f"dac6_switch_{units}"]

@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-from kutsize.cell import linearity, mos, proof, sizing
+from kutsize.cell import basecap, corners, linearity, mos, proof, sizing, wakeup
 from kutsize.fit import fitfile
 from kutsize.kit import CORNERS, Kit
 
@@ -13,6 +13,8 @@ REPORT = Path("build/reports/dac6_unit.json")
 AGREEMENT = Path("build/reports/dac6_agreement.json")
 WORK = Path("build/cell")
 SWITCH_UNITS = (1, 2, 4, 8)
+TILES = 64           # 63 units and the reference; the dummies' bases sit on VSS
+CAP_CORNERS = ("typ", "slow")
 NEEDED = ("npn13G2", "rppd", "sg13_lv_nmos", "sg13_hv_nmos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -115,6 +117,93 @@ def candidate_rows(report, table, chosen, resistor):
                                               ("area_um2", "um2"))})
 
 
+def vce_table(report, rows, limit_failures):
+    report.title("VCE of the npn13G2 at full scale, the collector set by its cascode")
+    report.text(f"  {'Corner':14s} {'Unit':>8s} {'Reference':>10s} {'IB unit':>10s} {'IB ref':>10s}")
+    report.figures["vce"] = []
+    corners_seen = list(dict.fromkeys(row["corner"] for row in rows))
+    for name in corners_seen:
+        unit = next(r for r in rows if r["corner"] == name and r["device"] == "unit")
+        reference = next(r for r in rows if r["corner"] == name and r["device"] == "reference")
+        kind = "" if unit["spec"] else "  crossing"
+        report.text(f"  {name:14s} {unit['vce']:6.3f} V {reference['vce']:8.3f} V "
+                    f"{unit['ib'] * 1e9:7.2f} nA {reference['ib'] * 1e9:7.2f} nA{kind}")
+        for row in (unit, reference):
+            report.figures["vce"].append({"corner": name, "device": row["device"],
+                                          "vce": {"value": row["vce"], "unit": "V"},
+                                          "ib": {"value": row["ib"], "unit": "A"}})
+    top = corners.worst(rows, "vce", largest=True)
+    report.row("vce_worst", f"worst VCE, {top['device']} at {top['corner']}", top["vce"], "V")
+    report.row("vce_margin_row", "margin to the 1.5 V rows", corners.VCE_ROW - top["vce"], "V")
+    report.row("vce_margin_model", "margin to vce_max of 1.6 V", corners.VCE_MAX - top["vce"], "V")
+    report.row("vce_worst_ib", "base current there, per device", top["ib"] * 1e9, "nA", digits=3,
+               note="(forward)" if top["ib"] > 0 else "(reversed)")
+    report.figures["vce_worst_corner"] = {"value": top["corner"], "unit": ""}
+
+
+def headroom_table(report, rows):
+    report.title("Headroom, VDS - VDSsat and AVDD - VCAS, worst of each column marked *")
+    keys = list(corners.HEADROOM)
+    header = ["Corner", "Cascode", "Switch P", "Switch N", "Ref cas", "Follower", "AVDD-VCAS"]
+    report.text("  " + f"{header[0]:14s}" + "".join(f"{h:>10s}" for h in header[1:]))
+    least = {key: corners.worst(rows, key, largest=False)["corner"] for key in keys}
+    report.figures["headroom"] = []
+    for row in rows:
+        cells = "".join(f"{row[key]:8.3f} V" + ("*" if least[key] == row["corner"] else " ")
+                        for key in keys)
+        kind = "  crossing" if not row["spec"] else ""
+        report.text(f"  {row['corner']:14s}{cells}{kind}")
+        report.figures["headroom"].append({"corner": row["corner"],
+                                           **{key: {"value": row[key], "unit": "V"} for key in keys}})
+    smallest = corners.smallest_headroom(rows)
+    report.row("headroom_least", f"least, {corners.HEADROOM[smallest['device']]} at {smallest['corner']}",
+               smallest["value"], "V")
+
+
+def base_table(report, arrays):
+    report.title(f"Base node VB, {TILES} tiles on VB, wiring from the tile's Metal2 base rail")
+    report.text(f"  {'Corner':8s} {'C small-signal':>15s} {'per tile':>19s} {'Charge from VSS':>16s} "
+                f"{'per tile':>19s}")
+    report.figures["base_node"] = []
+    for name in CAP_CORNERS:
+        found = arrays[name]
+        report.text(f"  {name:8s} {found['cap'] * 1e12:12.3f} pF {found['device_cap'] * 1e15:6.2f} + "
+                    f"{found['wiring_cap'] * 1e15:4.2f} fF {found['charge'] * 1e12:13.3f} pC "
+                    f"{found['device_charge'] * 1e15:6.2f} + {found['wiring_charge'] * 1e15:4.2f} fC")
+        report.figures["base_node"].append({"corner": name, **{
+            key: {"value": found[key], "unit": unit} for key, unit in
+            (("cap", "F"), ("device_cap", "F"), ("wiring_cap", "F"), ("charge", "C"),
+             ("device_charge", "C"), ("wiring_charge", "C"))}})
+
+
+def wake_table(report, bias, wakes):
+    report.title("Wake-up after PD falls, bias block assumed")
+    values = bias.record()
+    report.text("  assumed: " + ", ".join(f"{key} {value:.3g}" for key, value in values.items()))
+    report.figures["wake_assumed"] = values
+    report.text(f"  {'Corner':14s} {'R':>9s} {'Gm':>8s} {'tau':>8s} {'band':>8s} {'settle':>9s} "
+                f"{'precharge':>10s} {'pole ratio':>10s} {'sink for 4':>10s} {'wake':>9s}")
+    report.figures["wake"] = []
+    for name, found in wakes.items():
+        report.text(f"  {name:14s} {found['r_ohm'] / 1e3:6.2f} k {found['gm_s'] * 1e6:5.1f} uS "
+                    f"{found['tau_s'] * 1e9:5.1f} ns {found['band_v'] * 1e3:5.2f} mV "
+                    f"{found['settle_s'] * 1e9:6.1f} ns {found['precharge_s'] * 1e9:7.1f} ns "
+                    f"{found['pole_ratio']:10.1f} {found['sink_needed_a'] * 1e6:7.1f} uA "
+                    f"{found['wake_s'] * 1e9:6.1f} ns")
+        report.figures["wake"].append({"corner": name, **{
+            key: {"value": found[key], "unit": unit} for key, unit in
+            (("r_ohm", "ohm"), ("gm_s", "S"), ("tau_s", "s"), ("band_v", "V"), ("settle_s", "s"),
+             ("output_s", "s"), ("precharge_s", "s"), ("pole_ratio", ""), ("sink_needed_a", "A"),
+             ("wake_s", "s"))}})
+    hungry = max(wakes, key=lambda name: wakes[name]["sink_needed_a"])
+    report.row("sink_needed", f"VB sink for a pole ratio of 4, at {hungry}",
+               wakes[hungry]["sink_needed_a"] * 1e6, "uA", digits=3)
+    slowest = max(wakes, key=lambda name: wakes[name]["wake_s"])
+    report.row("wake_worst", f"worst predicted wake-up, at {slowest}", wakes[slowest]["wake_s"] * 1e9,
+               "ns", digits=3)
+    report.figures["wake_worst_corner"] = {"value": slowest, "unit": ""}
+
+
 def mos_rows(report, unit, chosen):
     report.title("MOS comparison, sg13_lv_nmos at the same current and sigma")
     report.row("mos_w", "W", unit["w_um"], "um")
@@ -174,6 +263,7 @@ def run(args):
     chosen, table = sizing.choose(content, resistor, lsb, required, args.dominance, args.margin,
                                   args.emitters)
     unit_rows(report, chosen, resistor, lsb, args.dominance, args.margin)
+    unit_text = corners.unit_netlist(chosen["emitters"], resistor)
     if args.emitters:
         broken = [rule for rule, holds in (("the dominance rule", chosen["dominates"]),
                                            ("the required sigma with margin", chosen["meets"]))
@@ -181,6 +271,29 @@ def run(args):
         report.text(f"  M = {args.emitters} is set by --emitters"
                     + (f" and misses {' and '.join(broken)}" if broken else " and meets both rules"))
     candidate_rows(report, table, chosen, resistor)
+
+    # corners and crossings
+    bias = wakeup.Bias()
+    results = corners.run(kit, unit_text, lsb, bias.sink_a, work / "corners")
+    vce = corners.vce_rows(results, chosen["emitters"])
+    headroom = corners.headroom_rows(results)
+    vce_table(report, vce, None)
+    headroom_table(report, headroom)
+
+    # base node and wake-up
+    every = [kit.corner(name) for name in results]
+    bases = {name: figures["vb"] for name, figures in results.items()}
+    device = basecap.device_share(kit, every, unit_text, bases, work / "base_node")
+    wiring = basecap.wiring_per_tile(kit, chosen["emitters"])
+    arrays = {name: basecap.array(device[name], wiring, bases[name], TILES) for name in results}
+    base_table(report, arrays)
+    wakes = {}
+    for name, figures in results.items():
+        wakes[name] = wakeup.predict(bias, lsb, figures["ref.ve"], lsb + figures["ref.ib_total"],
+                                     kit.corner(name).temp, arrays[name]["cap"],
+                                     arrays[name]["charge"], figures["vb"], figures["cref"],
+                                     TILES * device[name]["ib"])
+    wake_table(report, bias, wakes)
 
     # comparison and switch
     mos_unit = mos.size_mos_unit(content, lsb, chosen["sigma"])
@@ -202,11 +315,20 @@ def run(args):
     fitfile.write(args.report, content_out)
     print(f"\nwrote {args.report}")
 
+    code = 0
+    for spec, line in corners.failures(vce, headroom):
+        if spec:
+            print(f"FAIL {line}")
+            code = 1
+        else:
+            print(f"FAIL crossing: {line}")
     failed = [check for check in checks if not check["passes"]]
     if failed:
         print(f"FAIL switch_margin: the off switch passes {failed[0]['off_lsb']:.3g} LSB "
               f"in the cell of {failed[0]['units']} units")
         return 1
+    if code:
+        return code
     if args.prove:
         return agreement(kit, content, resistor, lsb, chosen, table, args, work)
     return 0

@@ -26,7 +26,14 @@ HEAD          = 0.61    # rppd outline beyond the body at each end
 VSS_X         = (13.30, 13.60)
 BASE_RAIL     = (NPN_Y - 1.26, NPN_Y - 1.03)   # under the npn13G2 base strips
 
-WIDTH  = 4 * NPN_HALF_X + GAP
+
+
+def tile_width(emitters):
+    """Outline width of a tile whose npn13G2 stand side by side."""
+    return 2 * emitters * NPN_HALF_X + (emitters - 1) * GAP
+
+
+WIDTH  = tile_width(2)
 HEIGHT = SEGMENT_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 0.90 + 0.40
 
 
