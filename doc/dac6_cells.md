@@ -54,17 +54,17 @@ The unit's collector current at a forced base of 1.1 V and a collector of 1.5 V,
 
 The test allows 1% between simulation and hand calculation, so the missing npn13G2 (4.6% less current) and the doubled resistor both fail against the nominal hand value.
 
-The VDS - VDSsat margins of dac6_switch at full current are measured by tests/test_switch_margin.py with the on switch's drain at AVDD - 0.315 V. VB comes from dac6_unit at 20 uA with its collector 0.25 V above its base, and VCAS from a diode-connected copy of the one-unit cascode with its source at that collector. VDSsat is the PSP103 model's own vdss at the bias. The margins are the same for every N and for either switch on, and they are given in the table below, from `python3 -m pytest -s tests/test_switch_margin.py` at commit fbc1dee.
+The VDS - VDSsat margins of dac6_switch at full current are measured by tests/test_switch_margin.py on benches/cell/switch_margin.sp, which holds the bias chain of the plan. IREF of 20 uA flows into the reference cascode's drain CREF, which drives a source follower onto VB, and the reference dac6_unit sits under its own cascode. A cascode replica with its source held 0.25 V above VB sets VCAS. Every cell carries its own dac6_unit tiles at full scale, with the on switch's drain at AVDD - 0.315 V. The follower (20 um x 0.45 um), the 20 uA sink on VB and the ideal 0.25 V lift of the replica stand in for the bias block, which is not drawn yet. VDSsat is the PSP103 model's own vdss at the bias. The margins are the same for every N and for either switch on, and they are given in the table below, from `python3 -m pytest -s tests/test_switch_margin.py` at commit 5e3c076.
 
 | Corner | VB | AVDD - VCAS | Cascode VDS - VDSsat | Cascode VDSsat | Switch VDS - VDSsat |
 |---|---|---|---|---|---|
-| typ | 1.120 V | 1.016 V | 0.720 V | 0.136 V | 0.603 V |
-| slow | 1.055 V | 0.752 V | 0.436 V | 0.175 V | 0.578 V |
+| typ | 1.121 V | 1.016 V | 0.719 V | 0.136 V | 0.603 V |
+| slow | 1.057 V | 0.750 V | 0.434 V | 0.175 V | 0.578 V |
 | fast | 1.152 V | 1.338 V | 1.038 V | 0.110 V | 0.599 V |
 | hot | 0.958 V | 1.609 V | 1.184 V | 0.172 V | 0.510 V |
-| slow, cold crossing (ss, wcs, 3.0 V, -40 C) | 1.239 V | 0.491 V | 0.297 V | 0.113 V | 0.672 V |
+| slow, cold crossing (ss, wcs, 3.0 V, -40 C) | 1.240 V | 0.491 V | 0.297 V | 0.113 V | 0.672 V |
 
-The extracted cells hold the nodes C and S within 0.01 mV of the schematic at slow and at the slow, cold crossing. The bench drives the cells from ideal sources and a replica that is not the final bias, so the collector sits 17 mV under to 14 mV over VB + 0.25 V, and these margins are those of the cells alone.
+The extracted cells hold the nodes C and S within 0.01 mV of the schematic at slow and at the slow, cold crossing (the test allows 5 mV). The same bench runs at every corner and crossing in `kutsize cell` with the unit that it chooses (doc/unit_sizing.md).
 
 ## 4. Sign-off
 

@@ -70,3 +70,59 @@ A fit file with Arsh, Aw or the IS coefficient B doubled prints a sigma that mis
 For comparison, an sg13_lv_nmos unit of the same current and sigma is sized with the relation of section "Mismatch Effects in MOSFET Current Mirrors", dID/ID = dbeta/beta - 2 dVt / (VGS - Vt), at an overdrive of 0.3 V, which keeps 0.1 V between VDSsat and the 0.4 V that the npn13G2 unit gives to its degeneration. It comes to W = 5.60 um and L = 4.22 um, a gate area of 23.6 um2 against the 251 um2 of the npn13G2 unit, with 0.537% predicted, and its Vt term is 95% of its variance. A Monte Carlo of 16 units sized the same way for 0.54% (5.57 um x 4.20 um) over 25 seeds gives 0.564% against 0.540% predicted (tests/test_cell_mos.py).
 
 The off switch of each cell is checked with the offset expression of section "Input Offset Voltage of Source-Coupled MOS Pair" at 4 sigma, with the gates at VSS and at AVDD = 3.0 V, at the hot corner's ff models and 125 C. The beta law of sg13_hv_nmos is rejected by its chi-square, so the check takes the larger of the law's upper bound and the measured sigma at L = 0.5 um (0.84%). The 4-sigma offset is 8.4 mV for the 8-unit cell and 21.4 mV for the 1-unit cell (tests/test_cell_mos.py), and the off current is at most 3.8e-25 LSB, 22.4 decades under 0.01 LSB. The subthreshold expression omits the drain junction, and the model itself gives 1.9e-7 LSB for the 8-unit switch with its gate at -0.5 V, which is still 4.7 decades under the limit.
+
+## 6. Corners and crossings
+
+`kutsize cell` runs benches/cell/switch_margin.sp with the chosen unit at the four corners of the specification and at the six crossings that the pin ranges allow, all taken from one table in kutsize/kit.py. The bench holds the bias chain of the plan (IREF into the reference cascode, the follower onto VB, the cascode replica for VCAS) with every cell at full scale on its own units. The crossings are listed in the table below.
+
+| Crossing | MOS | HBT, RES, CAP | AVDD | Temperature |
+|---|---|---|---|---|
+| slow_cold | ss | wcs | 3.0 V | -40 C |
+| fast_hot_low | ff | bcs | 3.0 V | 125 C |
+| ss_bcs_cold, ss_bcs_hot | ss | bcs | 3.0 V | -40 C, 125 C |
+| ff_wcs_cold, ff_wcs_hot | ff | wcs | 3.6 V | -40 C, 125 C |
+
+A VCE at or above 1.5 V, or a VDS - VDSsat at or under zero, makes the command exit non-zero at a corner of the specification, and is printed as a failing crossing otherwise. None fails at commit 5e3c076.
+
+## 7. VCE and headroom
+
+The worst VCE of any npn13G2 at full scale is 1.051 V, in a unit at the ff_wcs_cold crossing, 0.449 V under the 1.5 V rows and 0.549 V under the model's vce_max of 1.6 V, with the base current forward there (6.6 nA per device). The reference device, under its own cascode, reaches 1.038 V at slow_cold. Among the specification's corners the worst is 1.043 V at fast. The base current is forward at every corner and crossing, from 2.0 nA to 19.4 nA per device. These figures and the ones below come from `make cell` at commit 5e3c076.
+
+The least VDS - VDSsat of each device and AVDD - VCAS are given in the table below, each with the corner where it occurs.
+
+| Device | Least margin | Where |
+|---|---|---|
+| cell cascode | 0.305 V | slow_cold |
+| switch, either one on | 0.447 V | fast_hot_low |
+| reference cascode | 0.266 V | hot |
+| follower (assumed 20 um x 0.45 um) | 1.658 V | slow_cold |
+| AVDD - VCAS | 0.500 V | slow_cold |
+
+The reference cascode has the least margin of any device, because CREF sits one follower VGS above VB, and the follower's VGS is lowest at hot.
+
+## 8. Base node
+
+The small-signal capacitance of VB sets the VB pole, and the charge that pre-charge must deliver to take VB from VSS to its final value sets the pre-charge time. Both are taken from one unit of the chosen size in ngspice, with its collector 0.25 V above the base: the capacitance from Im(Y) / omega at 1 MHz with VB at its loop value, and the charge by integrating the base current while VB ramps from VSS in 1 ns, less the DC base current. The wiring share of a tile is the Metal2 base rail across it, with the area and perimeter capacitance of Magic's typical extraction variant for the kit. The array has 64 tiles on VB (63 units and the reference), because the dummies' bases are on VSS. The figures are given in the table below.
+
+| Corner | Small-signal capacitance | Per tile, device + wiring | Charge from VSS | Per tile, device + wiring |
+|---|---|---|---|---|
+| typ | 0.641 pF | 7.94 + 2.07 fF | 1.099 pC | 14.88 + 2.29 fC |
+| slow | 0.710 pF | 9.03 + 2.07 fF | 1.090 pC | 14.88 + 2.14 fC |
+
+The emitter degeneration divides the base-emitter terms by 1 + gm R, so one npn13G2 at 18 uA on the 19.96 kohm chain shows 2.02 fF, against 2.01 fF from its model card (tests/test_cell_corners.py). tests/test_cell_corners.py also compares the prediction for the drawn dac6_unit tile (M = 2) with the nine tiles of dac6_unit_abut as extracted by `signoff extract`, and the two agree within 2% on capacitance and 8% on charge at typ and slow (45.1 fF against 46.1 fF, and 78.6 fC against 85.8 fC at typ). The charge differs mostly by the 1 fF of base-emitter wiring coupling per tile that the rail estimate leaves out.
+
+## 9. Wake-up
+
+The wake-up time after PD falls is predicted from the relations of the plan: a pre-charge pulse of 40 ns, then the loop settling from the replica's 20 mV error to the VB error that moves the output by 0.5 LSB, with a time constant C_CREF / Gm and Gm = 1 / (R + VT / I), and then the output pole of 0.3 ns for ln(126) time constants. R and VT are those of the corner. The bias block is not drawn yet, so its values are assumed as given in the table below, and the report says so.
+
+| Assumed value | |
+|---|---|
+| C_CREF | 0.7 pF |
+| cmim on VB | 2 pF |
+| VB sink | 20 uA |
+| follower slope factor | 1.3 |
+| pre-charge pulse | 40 ns |
+| pre-charge error of the replica | 20 mV |
+| pre-charge drive | 200 uA |
+
+The predicted wake-up time is 66.5 ns to 69.3 ns over the corners and crossings, 69.3 ns at slow, against the 200 ns row. Pre-charge needs 19 ns to 27 ns of its 40 ns pulse. With the assumed 20 uA sink the VB pole lies only 2.6 to 3.6 times above the loop's crossover at typ, slow and hot, against the four times that the plan asks, and the sink must give 31.8 uA at hot to reach it. The prediction is to be compared with the wake bench once the bias block exists.
