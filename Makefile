@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all install fit cell prove layout test signoff clean
+.PHONY: all install fit cell prove layout schematics test signoff clean
 
 all: signoff
 
@@ -40,8 +40,11 @@ prove: install
 # Layout
 # ============================================================================
 
-layout: install
-	$(PYTHON) -m kutsize.layout --out $(BUILD)/gds
+layout: cell
+	$(PYTHON) -m kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out $(BUILD)/dac6.gds
+
+schematics: layout
+	cp $(BUILD)/cells/*.spice cells/
 
 # ============================================================================
 # Tests and sign-off

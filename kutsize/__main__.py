@@ -11,6 +11,9 @@ from kutsize.cell.sizing import SizingError
 from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
 from kutsize.kit import KitError
+from kutsize.place import command as place_command
+from kutsize.place.router import RouteError
+from kutsize.place.table import TableError
 from kutsize.runner import RunError
 
 
@@ -36,6 +39,9 @@ def parser():
 
     cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof")
     cell_command.add_arguments(cell)
+
+    place = commands.add_parser("place", help="tiles, array, routing, schematics and placement table")
+    place_command.add_arguments(place)
     return top
 
 
@@ -44,12 +50,15 @@ def main(argv=None):
     try:
         if args.command == "cell":
             return cell_command.run(args)
+        if args.command == "place":
+            return place_command.run(args)
         if args.show:
             fit_command.show(args)
         else:
             fit_command.run(args)
-    except (fit_command.UsageError, cell_command.UsageError, fitfile.FitFileError, KitError,
-            RunError, SizingError, ProofError) as error:
+    except (fit_command.UsageError, cell_command.UsageError, place_command.UsageError,
+            fitfile.FitFileError, KitError, RunError, SizingError, ProofError, RouteError,
+            TableError) as error:
         print(f"kutsize {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -19,20 +19,29 @@ FIT = ROOT / "tests" / "cases" / "fit_sg13g2.json"
 CELLS = tomllib.loads((ROOT / "signoff" / "dac6.toml").read_text())["library"]["cells"]
 
 
+class Extracted(dict):
+    """Netlists that signoff extracts from the freshly drawn layouts, each on first use."""
+
+    def __missing__(self, cell):
+        if cell not in CELLS:
+            raise KeyError(f"{cell} is not a cell of signoff/dac6.toml")
+        (EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
+        result = subprocess.run(["signoff", "extract", "signoff/dac6.toml", cell],
+                                cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        text = (EXTRACTED / f"{cell}.spice").read_text()
+        assert f".subckt {cell} " in text
+        self[cell] = text
+        return text
+
+
 @pytest.fixture(scope="session")
 def extracted():
-    """Netlists that signoff extracts from freshly drawn layouts, by cell name."""
-    subprocess.run([sys.executable, "-m", "kutsize.layout", "--out", "build/gds"],
-                   cwd=ROOT, check=True, capture_output=True)
-    for cell in CELLS:
-        (EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", "signoff/dac6.toml", *CELLS],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    netlists = {cell: (EXTRACTED / f"{cell}.spice").read_text() for cell in CELLS}
-    for cell, text in netlists.items():
-        assert f".subckt {cell} " in text
-    return netlists
+    for command in (["cell", "--bits", "6", "--split", "3u3b", "--lsb", "20u", "--inl", "0.5",
+                     "--yield", "0.95"], ["place", "--out", "build/dac6.gds"]):
+        subprocess.run([sys.executable, "-m", "kutsize", *command], cwd=ROOT, check=True,
+                       capture_output=True)
+    return Extracted()
 
 
 def listed_misses():

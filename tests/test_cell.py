@@ -199,8 +199,9 @@ def test_doubled_coefficient_fails_the_sigma_comparison(proved, tmp_path, device
     content = fitfile.load(doubled(tmp_path / "fit.json", device, parameter, name))
     kit = Kit("ihp-sg13g2")
     slope, head = sizing.resistor_line(kit, tmp_path / "work")
-    resistor = sizing.choose_resistor(slope, head, 20e-6 / sizing.alpha_nominal(content))
     for result in agreement["results"]:
+        resistor = sizing.choose_resistor(slope, head, 20e-6 / sizing.alpha_nominal(content),
+                                          result["emitters"])
         printed = sizing.candidate(content, resistor, result["emitters"], 20e-6, 0.03, 1.25, 2.0)
         decision = proof.decide(printed["sigma"], result["simulated_sigma"], result["residual_rms"])
         print(f"\n{name} doubled, M = {result['emitters']}: printed {100 * printed['sigma']:.3f}%, "

@@ -16,6 +16,7 @@ from kutsize.runner import RunError
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "cell_corners"
 TILE = (ROOT / "cells" / "dac6_unit.spice").read_text()
+TILE_EMITTERS = len(re.findall(r"^XQ\d+ ", TILE, re.M))
 UNIT = sizing.Resistor(0.5, 9.55, 4, 507.8 * 9.55, 140.0)
 TOLERANCE = 0.20
 
@@ -165,7 +166,7 @@ def test_prediction_matches_the_extracted_block(kit, extracted, corner_name, vba
                             RUNS / f"block_{corner_name}")
     device = basecap.device_share(kit, [kit.corner(corner_name)], TILE, {corner_name: vbase},
                                   RUNS / f"tile_{corner_name}")[corner_name]
-    predicted = basecap.array(device, basecap.wiring_per_tile(kit, 2), vbase, 9)
+    predicted = basecap.array(device, basecap.wiring_per_tile(kit, TILE_EMITTERS), vbase, 9)
     print(f"\n{corner_name}, 9 tiles: small-signal {predicted['cap'] * 1e15:.1f} fF predicted, "
           f"{block['cap'] * 1e15:.1f} fF extracted; charge {predicted['charge'] * 1e15:.1f} fC "
           f"predicted, {block['charge'] * 1e15:.1f} fC extracted")

@@ -7,9 +7,11 @@ import pytest
 
 from kutsize.layout.draw import Drawing, LAYERS, PIN, TEXT
 from kutsize.layout.switch import draw_switch
-from kutsize.layout.unit import HEIGHT, WIDTH, draw_unit
+from kutsize.layout import unit
+from kutsize.layout.unit import draw_unit
 
 PORTS_UNIT = {"C": "Metal3", "B": "Metal2", "VSS": "Metal1"}
+SHAPES = ((4, 19.39, 2), (2, 9.55, 4))
 PORTS_SWITCH = {"C": "Metal2", "VCAS": "Metal1", "DP": "Metal1", "DN": "Metal1",
                 "IOUTP": "Metal2", "IOUTN": "Metal2", "VSS": "Metal1"}
 
@@ -37,19 +39,43 @@ def outline(drawing, cell):
     return db.Region(cell.shapes(drawing.layout.layer(number, purpose))).bbox().to_dtype(drawing.layout.dbu)
 
 
-def test_unit_tile_steps_at_its_pitch(drawing):
-    cell = draw_unit(drawing, name="unit_pitch")
+@pytest.mark.parametrize("emitters, length, segments", SHAPES)
+def test_unit_tile_steps_at_its_pitch(drawing, emitters, length, segments):
+    cell = draw_unit(drawing, emitters, length, segments, name=f"unit_pitch_{emitters}")
     frame = outline(drawing, cell)
     assert (frame.left, frame.bottom) == (0, 0)
-    assert frame.width() == pytest.approx(13.8)
-    assert frame.height() == pytest.approx(13.7)
-    assert (WIDTH, HEIGHT) == pytest.approx((13.8, 13.7))
+    assert frame.width() == pytest.approx(2 * emitters * 3.35 + (emitters - 1) * 0.4)
+    assert frame.height() == pytest.approx(8.2 + (segments + 1) * 1.4 + 1.3)
     assert cell.dbbox() == frame
 
 
+def test_chosen_tile_is_28_by_13_7(drawing):
+    frame = outline(drawing, draw_unit(drawing, 4, 19.39, 2, name="unit_chosen"))
+    assert (frame.width(), frame.height()) == pytest.approx((28.0, 13.7))
+
+
 def test_unit_ports_are_labelled_on_their_metal(drawing):
-    found = labels(drawing, draw_unit(drawing, name="unit_ports"))
+    found = labels(drawing, draw_unit(drawing, 4, 19.39, 2, name="unit_ports"))
     assert found == {name: (layer, True) for name, layer in PORTS_UNIT.items()}
+
+
+def test_dummy_has_only_vss(drawing):
+    found = labels(drawing, draw_unit(drawing, 4, 19.39, 2, name="dummy_ports", dummy=True))
+    assert found == {"VSS": ("Metal1", True)}
+
+
+def test_dummy_base_rail_keeps_off_its_neighbours(drawing):
+    cell = draw_unit(drawing, 4, 19.39, 2, name="dummy_rail", dummy=True)
+    rail = db.Region(cell.shapes(drawing.layer("Metal2"))).merged()
+    frame = outline(drawing, cell)
+    left = min(p.bbox().left for p in rail.each()) * drawing.layout.dbu
+    right = max(p.bbox().right for p in rail.each()) * drawing.layout.dbu
+    assert left >= frame.left + 0.21 and right <= frame.right - 0.21
+
+
+def test_segment_longer_than_the_tile_fails(drawing):
+    with pytest.raises(ValueError, match="does not fit"):
+        draw_unit(drawing, 2, unit.segment_max(2) + 0.01, 2, name="unit_too_long")
 
 
 @pytest.mark.parametrize("units", (1, 8))

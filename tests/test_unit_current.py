@@ -20,11 +20,20 @@ CHARGE = 1.602176634e-19
 
 VBASE = 1.1
 VCOLL = 1.5
-DEVICES = 2
-SEGMENTS = 4
-SEGMENT_L = 9.42e-6
-SEGMENT_W = 0.5e-6
 TOLERANCE = 0.01
+
+
+def drawn(text):
+    """npn13G2 count, and the active segments with their length and width, of the unit."""
+    devices = len(re.findall(r"^XQ\d+ ", text, re.M))
+    segments = re.findall(r"^XR\d+ \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u", text, re.M)
+    widths, lengths = {w for w, _ in segments}, {l for _, l in segments}
+    if not devices or not segments or len(widths) != 1 or len(lengths) != 1:
+        raise ValueError("the unit schematic has no regular npn13G2 row and rppd chain")
+    return devices, len(segments), float(lengths.pop()) * 1e-6, float(widths.pop()) * 1e-6
+
+
+DEVICES, SEGMENTS, SEGMENT_L, SEGMENT_W = drawn(CELL.read_text())
 
 
 # ============================================================================
@@ -108,13 +117,14 @@ def test_unit_current_matches_hand_calculation(kit, figures):
 
 def test_hand_calculation_sees_missing_npn_and_doubled_r(kit):
     nominal = hand_current(kit, VBASE)
-    assert abs(hand_current(kit, VBASE, devices=1) / nominal - 1) > 3 * TOLERANCE
+    assert abs(hand_current(kit, VBASE, devices=DEVICES - 1) / nominal - 1) > 1.5 * TOLERANCE
     assert abs(hand_current(kit, VBASE, length_scale=2.0) / nominal - 1) > 30 * TOLERANCE
 
 
 FAULTS = {
-    "one_npn":  (lambda text: re.sub(r"^XQ2 .*$", "", text, flags=re.M), {"devices": 1}),
-    "double_r": (lambda text: text.replace("l=9.42u", "l=18.84u"), {"length_scale": 2.0}),
+    "one_npn":  (lambda text: re.sub(r"^XQ2 .*$", "", text, flags=re.M), {"devices": DEVICES - 1}),
+    "double_r": (lambda text: re.sub(r"^(XR\d+ .* l=)([\d.]+)u", lambda m: f"{m.group(1)}{2 * float(m.group(2)):g}u",
+                                    text, flags=re.M), {"length_scale": 2.0}),
 }
 
 

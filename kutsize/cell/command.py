@@ -101,20 +101,25 @@ def unit_rows(report, chosen, resistor, current, dominance, margin):
     report.row("area", "device area, npn13G2 and rppd", chosen["area_um2"], "um2")
 
 
-def candidate_rows(report, table, chosen, resistor):
-    report.title(f"Candidates at R = {resistor.ohm / 1e3:.2f} kohm")
-    report.text(f"  {'M':>3s} {'IS term':>9s} {'R term':>9s} {'ratio':>7s} {'bound':>7s} "
-                f"{'sigma':>9s} {'area':>8s}")
+def candidate_rows(report, table, chosen):
+    report.title("Candidates, each with the largest R that fits its tile")
+    report.text(f"  {'M':>3s} {'R':>11s} {'rppd':>13s} {'IS term':>9s} {'R term':>9s} {'ratio':>7s} "
+                f"{'bound':>7s} {'sigma':>9s} {'area':>8s}")
     report.figures["candidates"] = []
     for row in table:
         mark = "  chosen" if row is chosen else ""
-        report.text(f"  {row['emitters']:3d} {100 * row['is_term']:7.3f} % {100 * row['resistor_term']:7.3f} % "
+        chain = row["resistor"]
+        report.text(f"  {row['emitters']:3d} {chain.ohm / 1e3:6.2f} kohm {chain.segments} x "
+                    f"{chain.length:6.2f} um {100 * row['is_term']:7.3f} % {100 * row['resistor_term']:7.3f} % "
                     f"{row['ratio']:7.3f} {row['ratio_bound']:7.3f} {100 * row['sigma']:7.3f} % "
                     f"{row['area_um2']:6.0f} um2{mark}")
-        report.figures["candidates"].append({key: {"value": row[key], "unit": unit} for key, unit in
-                                             (("emitters", ""), ("is_term", "1"), ("resistor_term", "1"),
-                                              ("ratio", ""), ("ratio_bound", ""), ("sigma", "1"),
-                                              ("area_um2", "um2"))})
+        entry = {key: {"value": row[key], "unit": unit} for key, unit in
+                 (("emitters", ""), ("is_term", "1"), ("resistor_term", "1"), ("ratio", ""),
+                  ("ratio_bound", ""), ("sigma", "1"), ("area_um2", "um2"))}
+        entry.update(r={"value": chain.ohm / 1e3, "unit": "kohm"},
+                     rppd_segments={"value": chain.segments, "unit": ""},
+                     rppd_l={"value": chain.length, "unit": "um"})
+        report.figures["candidates"].append(entry)
 
 
 def vce_table(report, rows, limit_failures):
@@ -257,11 +262,10 @@ def run(args):
     report.row("required", "Monte Carlo, INL and DNL", required, "1", 100, note="(used)")
 
     # unit
-    slope, head = sizing.resistor_line(kit, work)
-    alpha = sizing.alpha_nominal(content)
-    resistor = sizing.choose_resistor(slope, head, lsb / alpha)
-    chosen, table = sizing.choose(content, resistor, lsb, required, args.dominance, args.margin,
+    line = sizing.resistor_line(kit, work)
+    chosen, table = sizing.choose(content, line, lsb, required, args.dominance, args.margin,
                                   args.emitters)
+    resistor = chosen["resistor"]
     unit_rows(report, chosen, resistor, lsb, args.dominance, args.margin)
     unit_text = corners.unit_netlist(chosen["emitters"], resistor)
     if args.emitters:
@@ -270,7 +274,7 @@ def run(args):
                   if not holds]
         report.text(f"  M = {args.emitters} is set by --emitters"
                     + (f" and misses {' and '.join(broken)}" if broken else " and meets both rules"))
-    candidate_rows(report, table, chosen, resistor)
+    candidate_rows(report, table, chosen)
 
     # corners and crossings
     bias = wakeup.Bias()
@@ -330,15 +334,15 @@ def run(args):
     if code:
         return code
     if args.prove:
-        return agreement(kit, content, resistor, lsb, chosen, table, args, work)
+        return agreement(kit, content, lsb, chosen, table, args, work)
     return 0
 
 
-def agreement(kit, content, resistor, lsb, chosen, table, args, work):
+def agreement(kit, content, lsb, chosen, table, args, work):
     other = proof.second_emitters(chosen["emitters"])
-    printed = {row["emitters"]: row["sigma"] for row in table
-               if row["emitters"] in (chosen["emitters"], other)}
-    results = proof.prove(kit, resistor, lsb, printed, work / "proof")
+    picked = [row for row in table if row["emitters"] in (chosen["emitters"], other)]
+    results = proof.prove(kit, lsb, {row["emitters"]: (row["sigma"], row["resistor"]) for row in picked},
+                          work / "proof")
 
     print("\nAgreement proof, 16 units over 200 seeds at each emitter count")
     print(f"  {'M':>3s} {'samples':>8s} {'printed':>9s} {'simulated':>10s} {'sigma ratio':>12s} "

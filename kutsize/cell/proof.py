@@ -154,10 +154,10 @@ def second_emitters(chosen):
     return chosen - 2 if chosen > 2 else chosen + 2
 
 
-def prove(kit, resistor, current, printed, work):
-    """Run the bench at each emitter count of printed (count to sigma) and decide."""
+def prove(kit, current, printed, work):
+    """Run the bench at each emitter count of printed (count to sigma and resistor) and decide."""
     found = {}
-    for emitters, sigma in printed.items():
+    for emitters, (sigma, resistor) in printed.items():
         # each emitter count keeps its own block of seeds
         vbase, runs = simulate(kit, emitters, resistor, current, work,
                                FIRST_SEED + (emitters // 2 - 1) * SEEDS)

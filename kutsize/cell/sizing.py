@@ -12,8 +12,6 @@ from kutsize.runner import Job, run_all
 
 HEADROOM_V   = 0.4     # I R at typ
 SEGMENT_W_UM = 0.5
-# longest rppd segment that lies across the tile of one npn13G2 pair
-SEGMENT_MAX_UM = 10.0
 GRID_UM      = 0.01
 PROBE_L_UM   = (5.0, 20.0)
 PROBE_V      = 0.1
@@ -64,12 +62,13 @@ def resistor_line(kit, work, width=SEGMENT_W_UM):
     return slope, head
 
 
-def choose_resistor(slope, head, current, width=SEGMENT_W_UM, headroom=HEADROOM_V):
-    """The largest R with I R within the headroom, in the fewest segments that fit a tile."""
+def choose_resistor(slope, head, current, emitters, width=SEGMENT_W_UM, headroom=HEADROOM_V):
+    """The largest R with I R within the headroom, in the fewest segments that fit the tile."""
     budget = headroom / current
+    longest = tile.segment_max(emitters)
     for segments in range(1, 100):
         length = math.floor(((budget / segments - head) / slope) / GRID_UM + 1e-9) * GRID_UM
-        if 0 < length <= SEGMENT_MAX_UM:
+        if 0 < length <= longest:
             return Resistor(width, round(length, 4), segments, slope * length, head)
     raise SizingError(f"no rppd chain at w = {width} um reaches {budget:.0f} ohm")
 
@@ -119,11 +118,21 @@ def candidate(content, resistor, emitters, current, required, dominance, margin)
     }
 
 
-def choose(content, resistor, current, required, dominance, margin, emitters=None):
-    """The smallest even emitter count that meets both rules, or the one given, and every candidate."""
+def choose(content, line, current, required, dominance, margin, emitters=None):
+    """The smallest even emitter count that meets both rules, or the one given, and every candidate.
+
+    The resistor of each candidate is the largest within the headroom, in segments
+    that fit its own tile, whose width follows the emitter count.
+    """
+    slope, head = line
     counts = sorted(set(EMITTERS) | ({emitters} if emitters else set()))
-    table = [candidate(content, resistor, count, current, required, dominance, margin)
-             for count in counts]
+    alpha = alpha_nominal(content)
+    table = []
+    for count in counts:
+        resistor = choose_resistor(slope, head, current / alpha, count)
+        row = candidate(content, resistor, count, current, required, dominance, margin)
+        row["resistor"] = resistor
+        table.append(row)
     if emitters:
         return next(row for row in table if row["emitters"] == emitters), table
     chosen = next((row for row in table if row["dominates"] and row["meets"]), None)

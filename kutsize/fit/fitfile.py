@@ -8,6 +8,7 @@ import os
 import tempfile
 from pathlib import Path
 
+from kutsize.files import read_json
 from kutsize.fit.laws import LAWS
 
 DEFAULT = Path("tests/cases/fit_sg13g2.json")
@@ -53,12 +54,7 @@ def write(path, content):
 def load(path, kit=None):
     """Read and check a fit file; with a kit, its version must match."""
     path = Path(path)
-    try:
-        content = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FitFileError(f"fit file {path} does not exist; run make fit") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise FitFileError(f"fit file {path} is not readable JSON ({error})") from None
+    content = read_json(path, FitFileError, "fit file", "; run make fit")
     check(content, path)
     if kit is not None:
         if content["kit"] != kit.name:

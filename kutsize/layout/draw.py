@@ -30,19 +30,21 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
     "prBoundary":  (189, 4),
 }
 
 PIN = 2
 TEXT = 25
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = ["Via1", "Via2", "Via3"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-VIA_SIZE      = 0.19    # V1.a, V2.a
-VIA_SPACE     = 0.22    # V1.b, V2.b
+VIA_SIZE      = 0.19    # V1.a to V4.a
+VIA_SPACE     = 0.22    # V1.b to V4.b
 VIA_ENCLOSURE = 0.05
-MIN_AREA      = 0.144   # M2.d, M3.d
+MIN_AREA      = 0.144   # M2.d to M5.d
 
 
 # ============================================================================
@@ -120,8 +122,8 @@ def pins_of(drawing, instance, layer="Metal1"):
     return sorted(boxes, key=lambda b: (round(b.center().y, 3), round(b.center().x, 3)))
 
 
-def via(drawing, cell, bottom, top, center, columns=1, rows=1):
-    """A via stack between two metals, each metal enclosing every cut."""
+def via_shapes(bottom, top, center, columns=1, rows=1):
+    """The cuts and pads of a via stack between two metals, as (layer, box)."""
     low = METALS.index(bottom)
     high = METALS.index(top)
     pitch = VIA_SIZE + VIA_SPACE
@@ -129,21 +131,29 @@ def via(drawing, cell, bottom, top, center, columns=1, rows=1):
     height = rows * pitch - VIA_SPACE
     x0 = center.x - width / 2
     y0 = center.y - height / 2
+    shapes = []
     for level in range(low, high):
         for column in range(columns):
             for row in range(rows):
                 x = x0 + column * pitch
                 y = y0 + row * pitch
-                rect(drawing, cell, VIAS[level], box(x, y, x + VIA_SIZE, y + VIA_SIZE))
+                shapes.append((VIAS[level], box(x, y, x + VIA_SIZE, y + VIA_SIZE)))
     pad = box(x0 - VIA_ENCLOSURE, y0 - VIA_ENCLOSURE,
               x0 + width + VIA_ENCLOSURE, y0 + height + VIA_ENCLOSURE)
     if pad.area() < MIN_AREA:
         grow = (MIN_AREA / pad.height() - pad.width()) / 2
         grow = math.ceil(grow / 0.005) * 0.005
         pad = box(pad.left - grow, pad.bottom, pad.right + grow, pad.top)
-    for level in range(low, high + 1):
-        rect(drawing, cell, METALS[level], pad)
-    return pad
+    shapes += [(METALS[level], pad) for level in range(low, high + 1)]
+    return shapes
+
+
+def via(drawing, cell, bottom, top, center, columns=1, rows=1):
+    """A via stack between two metals, each metal enclosing every cut; returns its pad."""
+    shapes = via_shapes(bottom, top, center, columns, rows)
+    for layer, shape in shapes:
+        rect(drawing, cell, layer, shape)
+    return shapes[-1][1]
 
 
 def label(drawing, cell, layer, shape, text):

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# command.py            kutsize place: tiles, array, schematics and table
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+from kutsize.files import read_json
+from kutsize.layout import schematics
+from kutsize.layout.draw import Drawing
+from kutsize.layout.switch import draw_switch
+from kutsize.layout.unit import draw_unit, draw_unit_block
+from kutsize.place import array, pattern
+from kutsize.place.table import RING, UNARY
+
+REPORT = Path("build/reports/dac6_unit.json")
+TABLE = Path("build/reports/dac6_placement.json")
+SWITCH_UNITS = (1, 2, 4, 8)
+PATTERNS = {"cc2d": pattern.cc2d, "rows": pattern.row_by_row}
+
+
+class UsageError(Exception):
+    pass
+
+
+def unit_figures(path):
+    """M and the rppd chain of the unit that kutsize cell chose."""
+    path = Path(path)
+    content = read_json(path, UsageError, "cell report", "; run make cell")
+    try:
+        figures = content["figures"]
+        found = {"emitters": int(figures["emitters"]["value"]),
+                 "width": float(figures["rppd_w"]["value"]),
+                 "length": float(figures["rppd_l"]["value"]),
+                 "segments": int(figures["rppd_segments"]["value"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise UsageError(f"cell report {path} lacks or garbles {error}") from None
+    if found["emitters"] < 1 or found["segments"] < 1 or found["length"] <= 0:
+        raise UsageError(f"cell report {path} gives no drawable unit: {found}")
+    return found
+
+
+def validate(args):
+    match = re.fullmatch(r"(\d+)u\+(\d+)b", args.cells or "")
+    if match is None:
+        raise UsageError(f"--cells '{args.cells}' is not of the form Nu+Mb, as in 7u+3b")
+    if (int(match.group(1)), int(match.group(2))) != (len(UNARY), 3):
+        raise UsageError(f"--cells {args.cells}: the dac6 array is drawn for 7u+3b only")
+    if args.pattern not in PATTERNS:
+        raise UsageError(f"--pattern {args.pattern}: known patterns are {', '.join(PATTERNS)}")
+    if args.dummies != RING:
+        raise UsageError(f"--dummies {args.dummies}: the dac6 array has one ring of dummies")
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def run(args):
+    validate(args)
+    unit = unit_figures(args.report)
+    shape = (unit["emitters"], unit["width"], unit["length"], unit["segments"])
+
+    drawing = Drawing()
+    cells = {"dac6_unit": draw_unit(drawing, unit["emitters"], unit["length"], unit["segments"]),
+             "dac6_dummy": draw_unit(drawing, unit["emitters"], unit["length"], unit["segments"],
+                                     name="dac6_dummy", dummy=True)}
+    cells["dac6_unit_abut"] = draw_unit_block(drawing, cells["dac6_unit"])
+    for units in SWITCH_UNITS:
+        cells[f"dac6_switch_{units}"] = draw_switch(drawing, units)
+
+    pitch = (cells["dac6_unit"].dbbox().width(), cells["dac6_unit"].dbbox().height())
+    table = PATTERNS[args.pattern](pitch, array.ORIGIN)
+    cells["dac6_array"], shapes = array.draw_array(drawing, cells["dac6_unit"], cells["dac6_dummy"], table)
+
+    texts = {"dac6_unit": schematics.unit(*shape), "dac6_dummy": schematics.dummy(*shape),
+             "dac6_unit_abut": schematics.unit_block(), "dac6_array": schematics.array(table)}
+    for units in SWITCH_UNITS:
+        texts[f"dac6_switch_{units}"] = schematics.switch_cell(units)
+
+    gds, folder = Path(args.gds), Path(args.schematics)
+    gds.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, cell in cells.items():
+        drawing.write(cell, gds / f"{name}.gds")
+        print(f"{name:16s} {cell.dbbox().width():7.2f} x {cell.dbbox().height():6.2f} um  {gds / name}.gds")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    drawing.write(cells["dac6_array"], args.out)
+    for name, text in texts.items():
+        (folder / f"{name}.spice").write_text(text)
+
+    table.figures["routing_shapes"] = {"value": len(shapes), "unit": ""}
+    table.write(args.table)
+    print()
+    print(pattern.table_map(table))
+    print(f"\nwrote {args.out}, {args.table} and the schematics in {folder}")
+    return 0
+
+
+def add_arguments(parser):
+    parser.add_argument("--cells", default="7u+3b")
+    parser.add_argument("--pattern", default="cc2d")
+    parser.add_argument("--dummies", type=int, default=1)
+    parser.add_argument("--out", default="build/dac6.gds")
+    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--schematics", default="build/cells")
