@@ -5,6 +5,7 @@
 from pathlib import Path
 
 from kutsize.kit import CORNERS, CROSSINGS
+from kutsize.layout import schematics
 from kutsize.runner import Job, run_all
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -28,14 +29,8 @@ class CornerError(Exception):
 # ============================================================================
 
 def unit_netlist(emitters, resistor):
-    """The unit as a subcircuit: M npn13G2 on a chain of rppd segments."""
-    lines = [".subckt dac6_unit C B VSS"]
-    lines += [f"XQ{k} C B E VSS npn13G2 Nx=1 le=0.9u we=0.07u" for k in range(1, emitters + 1)]
-    nodes = ["E"] + [f"N{k}" for k in range(1, resistor.segments)] + ["VSS"]
-    lines += [f"XR{k + 1} {nodes[k]} {nodes[k + 1]} VSS rppd w={resistor.width}u l={resistor.length}u"
-              for k in range(resistor.segments)]
-    lines.append(".ends dac6_unit")
-    return "\n".join(lines) + "\n"
+    """The unit as a subcircuit, as kutsize place types it out."""
+    return schematics.unit(emitters, resistor.width, resistor.length, resistor.segments)
 
 
 # ============================================================================

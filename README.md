@@ -7,7 +7,7 @@ kutsize sizes and lays out current-source arrays on the IHP SG13G2 open PDK. Its
 Two commands are needed on a fresh machine, run from this folder.
 
 ```
-make        # installs the package, builds every layout and runs signoff run signoff/dac6.toml
+make        # installs the package, sizes the unit, builds every layout and runs signoff run signoff/dac6.toml
 make test   # installs the package and runs the tests
 ```
 
@@ -21,11 +21,13 @@ The project's sign-off is `signoff run signoff/dac6.toml`. Only a run whose last
 
 ## 3. Cells
 
-The cells built so far are listed in the table below. Their schematics are hand-written SPICE in cells/, and their layouts are drawn by `make layout` into build/gds.
+The cells built so far are listed in the table below. `make layout` runs `kutsize place`, which draws every layout into build/gds from the unit that `kutsize cell` chose (build/reports/dac6_unit.json) and types out the matching schematics into build/cells. The committed copies in cells/ are generated too, and `make schematics` renews them; signoff compares the two.
 
 | Cell | Function | Outline |
 |---|---|---|
-| dac6_unit | array tile, unit current source of two npn13G2 (Nx = 1) on four series rppd segments (w = 0.5 um, l = 9.42 um each, 19.7 kohm in all) | 13.8 um x 13.7 um, stepped at that pitch |
+| dac6_unit | array tile, unit current source of four npn13G2 (Nx = 1) on two series rppd segments (w = 0.5 um, l = 19.39 um each, 19.97 kohm in all), with a dummy segment above and below | 28.0 um x 13.7 um, stepped at that pitch |
+| dac6_dummy | ring tile of the array, the same devices with every terminal on VSS | 28.0 um x 13.7 um |
+| dac6_array | 8 x 8 core of 63 units and the reference unit in the cc2d pattern, a ring of 36 dummies, a P+ guard ring, and the routing of C0 to C9, CREF and VB | see doc/dac6_array.md |
 | dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
 
 ## 4. Mismatch fit

@@ -1,0 +1,72 @@
+# dac6_array: the current-source array
+
+## 1. Design
+
+dac6_array holds the 63 weighted units and the reference unit of dac6 in an 8 x 8 core of dac6_unit tiles, inside one ring of 36 dac6_dummy tiles (10 x 10 positions) and a P+ guard ring tied to VSS. Every tile has one orientation and steps at the tile's pitch of 28.0 um x 13.7 um. `kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out build/dac6.gds` draws it from the unit that `kutsize cell` chose, writes the placement table build/reports/dac6_placement.json, and types out cells/dac6_array.spice from the same table. The outline is 283.7 um x 155.6 um, and signoff reports an area of 44146 um2 (commit 88684fa).
+
+The cells of the array are named as in the table below. The unary cells switch in the decoder's order, C3 first.
+
+| Cell | Units | Function |
+|---|---|---|
+| C0, C1, C2 | 1, 2, 4 | binary cells of bits 0, 1 and 2 |
+| C3 to C9 | 8 each | unary cells of the three MSBs |
+| CREF | 1 | reference unit, whose collector is CREF of the bias loop |
+
+## 2. Placement
+
+The pattern cc2d builds every unary cell and C2 from pairs of tiles that are point-symmetric about the array centre, so their centroids lie exactly on it. C1 takes two diagonally opposite positions of the four central ones, and C0 and CREF the other two. A linear gradient cancels within every point-symmetric pair, so only C0 sees one. Among the symmetric assignments a search of 20,000 moves with a fixed seed keeps the one with the least worst INL under a linear gradient of 1% across one core side in any direction and under a bowl of 1% at the core's corners, and then the least under a saddle of 1% at the corners. The map of `make layout` at commit 88684fa is given below, row 9 on top and dummies shown as dots.
+
+```
+ 9    ..   ..   ..   ..   ..   ..   ..   ..   ..   ..
+ 8    ..   C3   C9   C7   C2   C6   C4   C3   C5   ..
+ 7    ..   C5   C8   C9   C4   C8   C6   C7   C9   ..
+ 6    ..   C7   C6   C4   C5   C8   C7   C9   C8   ..
+ 5    ..   C4   C6   C5 CREF   C1   C3   C3   C2   ..
+ 4    ..   C2   C3   C3   C1   C0   C5   C6   C4   ..
+ 3    ..   C8   C9   C7   C8   C5   C4   C6   C7   ..
+ 2    ..   C9   C7   C6   C8   C4   C9   C8   C5   ..
+ 1    ..   C5   C3   C4   C6   C2   C7   C9   C3   ..
+ 0    ..   ..   ..   ..   ..   ..   ..   ..   ..   ..
+       0    1    2    3    4    5    6    7    8    9
+```
+
+The INL that each gradient causes is given in the table below for cc2d and for a plain row-by-row assignment, from the placement table of that run. The reference unit moves every unit together, so it is left out.
+
+| Gradient | cc2d | Row by row |
+|---|---|---|
+| linear, 1% per core side, worst direction | 0.0009 LSB | 0.0778 LSB |
+| bowl, 1% at the core's corners | 0.0124 LSB | 0.0452 LSB |
+| saddle, 1% at the core's corners, worst direction | 0.0035 LSB | 0.0493 LSB |
+
+The bowl figure of cc2d is set by the step from code 3 to code 4, where C0 and C1 at the centre hand over to C2, and no symmetric assignment with C0 and C1 at the centre does better (tests/test_place_pattern.py).
+
+## 3. Rings
+
+The dummy tiles carry the same devices as the units with every terminal on VSS, so every active tile has an identical neighbour on each side, and inside every tile the active rppd segments have a dummy segment above and below. The guard ring is drawn like the kit's ptap1: 0.6 um of Activ with the Substrate marker, pSD 0.03 um beyond it, contacts at 0.34 um pitch along its middle and Metal1 over it. It lies 1.2 um outside the tiles. The VSS rails and straps of the tiles form one Metal1 grid, which is joined to the ring's Metal1 at the end of every row rail and at both straps of every column, top and bottom.
+
+## 4. Routing
+
+The project's router draws the collector nets C0 to C9 and CREF and the base net VB. Each of the 12 nets has its own Metal4 track in every tile column, 0.4 um wide at a 0.8 um pitch about the column's middle, and its own Metal5 bus row above the guard ring, 0.6 um wide at a 1.2 um pitch. A collector pad reaches its net's track on a Metal3 stub, and the base rail of every active tile reaches the VB track through a via stack from Metal2. Each track runs from its lowest pin to its bus. The router refuses a net for which no track or bus row is left, and names it. It also checks its own shapes, so that the shapes of two nets keep the Metal2 to Metal5 spacing and every net joins one piece that reaches each of its pins. The ports are listed in the table below.
+
+| Port | Layer | Place |
+|---|---|---|
+| C0 to C9, CREF, VB | Metal5 | left end of each net's bus row above the array, C0 lowest and VB highest |
+| VSS | Metal1 | bottom side of the guard ring |
+
+The base rails of one row join by abutment, so VB has a Metal2 path along every row besides its tracks. The VSS return has only the Metal1 grid, which is what the ground IR drop of each cell will be computed from.
+
+## 5. Sign-off and layout check
+
+dac6_array is a cell of signoff/dac6.toml with parasitics = "rc", and it passes DRC, LVS and extraction in the whole `signoff run` at commit 88684fa. Its extracted netlist holds 11,600 wire resistors and 4,715 coupling capacitors, with 2436 fF of wiring capacitance in all.
+
+The project's layout check, `python3 -m kutsize.place.check --gds build/gds/dac6_array.gds --table build/reports/dac6_placement.json`, reads the GDS and the placement table. It fails if the region where Activ and pSD overlap has no hole around all the tiles (an open or missing guard ring), if a ring position has no dac6_dummy tile at its corner, if the centroid of a unary cell is off the centre by even one database unit, or if an instance's position or cell property, or its place, differs from the table. On the array of commit 88684fa it prints the lines below.
+
+```
+guard ring: closed, hole 282.400 x 139.400 um around tiles 280.000 x 137.000 um
+dummies: 36 of 36
+centroids: worst C3 off by 0.000 um (0 nm)
+table: 100 of 100 positions match the GDS
+layout check: clean
+```
+
+Two planted faults of signoff/dac6.toml draw the array again in a patched copy and run the check. guard_ring_removed leaves the ring out and fails the guard ring, and dummy_removed leaves out the dummy at row 0, column 4 and fails the dummies. Both are caught in the whole `signoff run`.
