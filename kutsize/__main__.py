@@ -12,6 +12,7 @@ from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
 from kutsize.kit import KitError
 from kutsize.place import command as place_command
+from kutsize.place.core import CoreError
 from kutsize.place.router import RouteError
 from kutsize.place.table import TableError
 from kutsize.runner import RunError
@@ -58,7 +59,7 @@ def main(argv=None):
             fit_command.run(args)
     except (fit_command.UsageError, cell_command.UsageError, place_command.UsageError,
             fitfile.FitFileError, KitError, RunError, SizingError, ProofError, RouteError,
-            TableError) as error:
+            TableError, CoreError) as error:
         print(f"kutsize {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -65,10 +65,10 @@ def test_a_net_in_two_pieces_is_found():
 
 
 def test_two_nets_too_close_are_found():
-    shapes = [router.Shape("C0", "Metal4", box(0, 0, 0.4, 5)), router.Shape("C1", "Metal4", box(0.6, 0, 1.0, 5))]
-    with pytest.raises(router.RouteError, match="nets C0 and C1 come within 0.21 um"):
+    shapes = [router.Shape("C0", "Metal4", box(0, 0, 0.4, 5)), router.Shape("C1", "Metal4", box(0.63, 0, 1.0, 5))]
+    with pytest.raises(router.RouteError, match="nets C0 and C1 come within 0.24 um"):
         router.check_spacing(shapes)
-    router.check_spacing([shapes[0], router.Shape("C1", "Metal4", box(0.61, 0, 1.0, 5))])
+    router.check_spacing([shapes[0], router.Shape("C1", "Metal4", box(0.64, 0, 1.0, 5))])
 
 
 def test_a_pin_that_no_shape_reaches_is_found():

@@ -80,3 +80,29 @@ def array(table, dummy_name="DUMMY"):
             lines.append(f"XU_{position.key} {position.cell} VB VSS dac6_unit")
     lines.append(".ends dac6_array")
     return "\n".join(lines) + "\n"
+
+
+def cascode_cell(units):
+    cascode, _ = switch.unit_fingers(units)
+    lines = banner(f"dac6_cascode_{units}.spice", "reference cascode, drain brought out")
+    lines += [f".subckt dac6_cascode_{units} C VCAS D VSS", "",
+              f"XMcascode  D  VCAS  C  VSS  sg13_hv_nmos  w={cascode * switch.FINGER_W:g}u  "
+              f"l={switch.FINGER_L:g}u  ng={cascode}", "", f".ends dac6_cascode_{units}"]
+    return "\n".join(lines) + "\n"
+
+
+def core(row):
+    """The array under its switch row; row holds (net, cell name) from left to right."""
+    lines = banner("dac6_core.spice", "current-source array under its switch row")
+    gates = [f"{gate}{net[1:]}" for net, _ in row if net != "CREF" for gate in ("DP", "DN")]
+    lines.append(f".subckt dac6_core IOUTP IOUTN VCAS {' '.join(gates)} CREF VB VSS")
+    collectors = [f"C{k}" for k in range(10)]
+    lines.append(f"XA {' '.join(collectors)} CR VB VSS dac6_array")
+    for net, child in row:
+        if net == "CREF":
+            lines.append(f"XR CR VCAS CREF VSS {child}")
+        else:
+            index = net[1:]
+            lines.append(f"XS{index} {net} VCAS DP{index} DN{index} IOUTP IOUTN VSS {child}")
+    lines.append(".ends dac6_core")
+    return "\n".join(lines) + "\n"

@@ -48,6 +48,18 @@ def gate_bar(drawing, cell, x0, fingers, y_edge, above):
     return metal
 
 
+def substrate_ties(drawing, cell, width, height):
+    """ptap1 strips under Metal1 rails along the bottom and top edges, and a strap joining them."""
+    tap = drawing.pcell("ptap1", w=f"{width - 0.60:.2f}u", l="0.4u")
+    place(cell, tap, 0.30, RAIL_LOW[0] + 0.05)
+    place(cell, tap, 0.30, height - 0.50)
+    low = box(0, RAIL_LOW[0], width, RAIL_LOW[1])
+    rect(drawing, cell, "Metal1", low)
+    rect(drawing, cell, "Metal1", box(0, height - RAIL_LOW[1], width, height - RAIL_LOW[0]))
+    rect(drawing, cell, "Metal1", box(STRAP[0], RAIL_LOW[0], STRAP[1], height - RAIL_LOW[0]))
+    return low
+
+
 def column_x(x0, index):
     return x0 + index * PITCH + (STRIPE[0] + STRIPE[1]) / 2
 
@@ -121,14 +133,7 @@ def draw_switch(drawing, units, name=None):
     rect(drawing, cell, "Metal3", shared)
 
     # substrate ties top and bottom, joined at the left edge
-    tap = drawing.pcell("ptap1", w=f"{width - 0.60:.2f}u", l="0.4u")
-    place(cell, tap, 0.30, RAIL_LOW[0] + 0.05)
-    place(cell, tap, 0.30, height - 0.50)
-    low = box(0, RAIL_LOW[0], width, RAIL_LOW[1])
-    high = box(0, height - RAIL_LOW[1], width, height - RAIL_LOW[0])
-    rect(drawing, cell, "Metal1", low)
-    rect(drawing, cell, "Metal1", high)
-    rect(drawing, cell, "Metal1", box(STRAP[0], RAIL_LOW[0], STRAP[1], height - RAIL_LOW[0]))
+    low = substrate_ties(drawing, cell, width, height)
 
     # outline and ports
     rect(drawing, cell, "prBoundary", box(0, 0, width, height))
@@ -139,4 +144,44 @@ def draw_switch(drawing, units, name=None):
     label(drawing, cell, "Metal1", dn, "DN")
     label(drawing, cell, "Metal2", outputs[0], "IOUTP")
     label(drawing, cell, "Metal2", outputs[1], "IOUTN")
+    return cell
+
+
+def draw_cascode(drawing, units=1, name=None):
+    """The cascode of a cell alone, its drain brought out as D, for the reference unit."""
+    name = name or f"dac6_cascode_{units}"
+    cell = drawing.cell(name)
+    cascode_fingers, _ = unit_fingers(units)
+    cascode = drawing.pcell("nmosHV", w=f"{FINGER_W * cascode_fingers:g}u",
+                            l=f"{FINGER_L}u", ng=str(cascode_fingers))
+
+    grid = cascode_fingers + 1
+    width = LEFT + (grid - 1) * PITCH + 0.30 + LEFT
+    top = CASCODE_Y + FINGER_W
+    height = top + 1.15 + 0.60 + OXIDE_MARGIN + 0.90
+
+    x0 = LEFT
+    place(cell, cascode, x0, CASCODE_Y)
+    rect(drawing, cell, "ThickGateOx", box(x0 - OXIDE_MARGIN, CASCODE_Y - 0.60 - OXIDE_MARGIN,
+                                           x0 + (grid - 1) * PITCH + 0.30 + OXIDE_MARGIN,
+                                           top + 0.30 + OXIDE_MARGIN))
+    vcas = gate_bar(drawing, cell, x0, cascode_fingers, CASCODE_Y, above=False)
+
+    # even columns are C, odd columns the drain D
+    y_collector = top + 0.50
+    y_drain = top + 1.15
+    sources, drains = columns(drawing, cell, x0, grid, top, (y_collector, "Metal2"), (y_drain, "Metal3"))
+    collector = box(sources[0] - 0.25, y_collector - 0.15, sources[-1] + 0.25, y_collector + 0.15)
+    drain = box(drains[0] - 0.25, y_drain - 0.15, drains[-1] + 0.25, y_drain + 0.15)
+    rect(drawing, cell, "Metal2", collector)
+    rect(drawing, cell, "Metal3", drain)
+
+    # substrate ties top and bottom, joined at the left edge
+    low = substrate_ties(drawing, cell, width, height)
+
+    rect(drawing, cell, "prBoundary", box(0, 0, width, height))
+    label(drawing, cell, "Metal1", low, "VSS")
+    label(drawing, cell, "Metal2", collector, "C")
+    label(drawing, cell, "Metal1", vcas, "VCAS")
+    label(drawing, cell, "Metal3", drain, "D")
     return cell

@@ -11,6 +11,7 @@ from kutsize.place.table import COLUMNS, DUMMY, PROPERTY_CELL, PROPERTY_POSITION
 
 GUARD_W     = 0.60      # P+ ring, contacted along its middle
 GUARD_M1    = 0.07      # Metal1 of the ring inside its Activ edges
+VSS_PIN     = 2.0       # width of the VSS pin at the middle of the ring's bottom side
 GUARD_GAP   = 1.20      # tile block to the ring's inner edge
 PSD_OVER    = 0.03      # pSD beyond the ring's Activ, as the kit's ptap1
 CONT        = 0.16
@@ -83,15 +84,23 @@ def draw_array(drawing, unit_cell, dummy_cell, table, name="dac6_array"):
         bus = [s.box for s in shapes if s.net == net and s.layer == "Metal5" and s.box.width() > 2]
         start = bus[0]
         label(drawing, cell, "Metal5", box(start.left, start.bottom, start.left + 2.0, start.top), net)
+    # one short pin, so that the ground reference of the extracted array is one place
     inner, outer = ring_boxes(table)
-    label(drawing, cell, "Metal1", box(outer.left + GUARD_M1, outer.bottom + GUARD_M1,
-                                       outer.right - GUARD_M1, inner.bottom - GUARD_M1), "VSS")
+    middle = (outer.left + outer.right) / 2
+    label(drawing, cell, "Metal1", box(middle - VSS_PIN / 2, outer.bottom + GUARD_M1,
+                                       middle + VSS_PIN / 2, inner.bottom - GUARD_M1), "VSS")
     rect(drawing, cell, "prBoundary", cell.dbbox())
     return cell, shapes
 
 
 def draw_ring(drawing, cell, table):
-    inner, outer = ring_boxes(table)
+    inner, _ = ring_boxes(table)
+    draw_ring_around(drawing, cell, inner)
+
+
+def draw_ring_around(drawing, cell, inner):
+    """A contacted P+ ring whose inner edge is the given box."""
+    outer = inner.enlarged(GUARD_W, GUARD_W)
     ring = db.Region(outer.to_itype(drawing.layout.dbu)) - db.Region(inner.to_itype(drawing.layout.dbu))
     for layer in ("Activ", "Substrate"):
         cell.shapes(drawing.layer(layer)).insert(ring)

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from kutsize import files
+
 from kutsize.layout.draw import LAYERS
 from kutsize.place import table as placement
 from kutsize.place.table import (COLUMNS, DUMMY, PROPERTY_CELL, PROPERTY_POSITION, ROWS, UNARY,
@@ -60,15 +62,7 @@ class Grid:
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"GDS {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"GDS {path} is not readable ({error})") from None
-    return layout
+    return files.read_gds(path, CheckError)
 
 
 def read_table(path):

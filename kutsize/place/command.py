@@ -6,15 +6,19 @@ import re
 from pathlib import Path
 
 from kutsize.files import read_json
+from kutsize.fit.fitfile import write as fitfile_write
 from kutsize.layout import schematics
 from kutsize.layout.draw import Drawing
-from kutsize.layout.switch import draw_switch
+from kutsize.layout.switch import draw_cascode, draw_switch
 from kutsize.layout.unit import draw_unit, draw_unit_block
-from kutsize.place import array, pattern
+from kutsize.cell.relation import thermal_voltage
+from kutsize.kit import Kit
+from kutsize.place import array, core, irdrop, pattern
 from kutsize.place.table import RING, UNARY
 
 REPORT = Path("build/reports/dac6_unit.json")
 TABLE = Path("build/reports/dac6_placement.json")
+DROP = Path("build/reports/dac6_irdrop.json")
 SWITCH_UNITS = (1, 2, 4, 8)
 PATTERNS = {"cc2d": pattern.cc2d, "rows": pattern.row_by_row}
 
@@ -32,7 +36,9 @@ def unit_figures(path):
         found = {"emitters": int(figures["emitters"]["value"]),
                  "width": float(figures["rppd_w"]["value"]),
                  "length": float(figures["rppd_l"]["value"]),
-                 "segments": int(figures["rppd_segments"]["value"])}
+                 "segments": int(figures["rppd_segments"]["value"]),
+                 "current": float(content["inputs"]["lsb"]) / float(figures["alpha"]["value"]),
+                 "drop": float(figures["ir_drop"]["value"])}
     except (KeyError, TypeError, ValueError) as error:
         raise UsageError(f"cell report {path} lacks or garbles {error}") from None
     if found["emitters"] < 1 or found["segments"] < 1 or found["length"] <= 0:
@@ -68,15 +74,19 @@ def run(args):
     cells["dac6_unit_abut"] = draw_unit_block(drawing, cells["dac6_unit"])
     for units in SWITCH_UNITS:
         cells[f"dac6_switch_{units}"] = draw_switch(drawing, units)
+    cells["dac6_cascode_1"] = draw_cascode(drawing, 1)
 
     pitch = (cells["dac6_unit"].dbbox().width(), cells["dac6_unit"].dbbox().height())
     table = PATTERNS[args.pattern](pitch, array.ORIGIN)
     cells["dac6_array"], shapes = array.draw_array(drawing, cells["dac6_unit"], cells["dac6_dummy"], table)
+    cells["dac6_core"], _ = core.draw_core(drawing, cells, cells["dac6_array"], table, shapes)
 
     texts = {"dac6_unit": schematics.unit(*shape), "dac6_dummy": schematics.dummy(*shape),
              "dac6_unit_abut": schematics.unit_block(), "dac6_array": schematics.array(table)}
     for units in SWITCH_UNITS:
         texts[f"dac6_switch_{units}"] = schematics.switch_cell(units)
+    texts["dac6_cascode_1"] = schematics.cascode_cell(1)
+    texts["dac6_core"] = schematics.core(core.ROW)
 
     gds, folder = Path(args.gds), Path(args.schematics)
     gds.mkdir(parents=True, exist_ok=True)
@@ -93,8 +103,19 @@ def run(args):
     table.write(args.table)
     print()
     print(pattern.table_map(table))
-    print(f"\nwrote {args.out}, {args.table} and the schematics in {folder}")
-    return 0
+
+    # ground rise of every cell at full scale
+    sheet = irdrop.sheet_resistance(Kit("ihp-sg13g2"))
+    drop = irdrop.report(table, unit["segments"], unit["current"], unit["drop"] + thermal_voltage(), sheet)
+    print()
+    print(irdrop.lines(drop))
+    fitfile_write(args.drop, drop)
+    print(f"\nwrote {args.out}, {args.table}, {args.drop} and the schematics in {folder}")
+    failing = [cell for cell, found in drop["cells"].items() if not found["passes"]]
+    for cell in failing:
+        print(f"FAIL ir_drop: cell {cell} is {drop['cells'][cell]['difference_lsb']:+.4f} LSB off the "
+              f"array mean, over {irdrop.BUDGET_LSB} LSB")
+    return 1 if failing else 0
 
 
 def add_arguments(parser):
@@ -104,5 +125,6 @@ def add_arguments(parser):
     parser.add_argument("--out", default="build/dac6.gds")
     parser.add_argument("--report", default=str(REPORT))
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--drop", default=str(DROP))
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--schematics", default="build/cells")

@@ -11,7 +11,8 @@ from kutsize.layout.draw import box, via_shapes
 TRACK_W   = 0.40        # Metal4 columns
 BUS_W     = 0.60        # Metal5 rows
 STUB_W    = 0.30        # Metal3 from a collector pad to its track
-SPACING   = {"Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+# Mn.e: beside lines wider than 0.39 um, as the tracks and buses are
+SPACING   = {"Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24,
              "Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22}
 CONNECTS  = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
              "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}

@@ -28,7 +28,9 @@ The cells built so far are listed in the table below. `make layout` runs `kutsiz
 | dac6_unit | array tile, unit current source of four npn13G2 (Nx = 1) on two series rppd segments (w = 0.5 um, l = 19.39 um each, 19.97 kohm in all), with a dummy segment above and below | 28.0 um x 13.7 um, stepped at that pitch |
 | dac6_dummy | ring tile of the array, the same devices with every terminal on VSS | 28.0 um x 13.7 um |
 | dac6_array | 8 x 8 core of 63 units and the reference unit in the cc2d pattern, a ring of 36 dummies, a P+ guard ring, and the routing of C0 to C9, CREF and VB | see doc/dac6_array.md |
+| dac6_core | dac6_array under one row of its cascodes and switches, with the IOUTP and IOUTN buses | see doc/dac6_array.md |
 | dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
+| dac6_cascode_1 | the reference unit's cascode, its drain brought out as CREF | see doc/dac6_cells.md |
 
 ## 4. Mismatch fit
 

@@ -45,6 +45,8 @@ The ports of the cell are listed in the table below.
 | IOUTP, IOUTN | Metal2 | switch drains, the outputs |
 | VSS | Metal1 | substrate ties |
 
+The reference unit has a cascode but no switches. dac6_cascode_1 is the cascode of dac6_switch_1 alone (16 um in four fingers, L = 0.45 um), with its drain brought out on Metal3 as D, which is CREF of the bias loop. Its outline is 5.42 um x 8.72 um, and its ports are C, VCAS, D and VSS.
+
 ## 4. Measured figures
 
 The unit's collector current at a forced base of 1.1 V and a collector of 1.5 V, typical corner, is compared with a hand calculation in tests/test_unit_current.py. The hand calculation takes VBE from the model card's IS, its base-charge terms (VER = 5.3 V lifts VBE by about 4 mV at this bias) and its emitter resistance, and the resistance from the rppd sheet resistance and head resistance. The figures below come from `python3 -m pytest -s tests/test_unit_current.py` at commit 88684fa.
