@@ -73,7 +73,7 @@ Two planted faults of signoff/dac6.toml draw the array again in a patched copy a
 
 ## 6. Ground IR drop
 
-`kutsize place` computes the ground rise at every active tile's resistor bottom at full scale from the drawn Metal1: the row rails, the side straps, their bridges and the guard ring, as one resistor network at the kit's 110 mohm/sq, with each unit's emitter current of 20.03 uA entering its right strap where the chain ends, and the VSS pin at the middle of the ring's bottom side as the reference. A cell's current moves by its rise over I R + VT (0.426 V), so a cell of n units moves by n times its rise against the array mean, divided by 0.426 V, in LSB. The budget is 0.05 LSB a cell against the mean, 2.7 mV for a unary cell. The report of `make layout` at commit 88684fa, with this section's pin, is given in the table below (build/reports/dac6_irdrop.json).
+`kutsize place` computes the ground rise at every active tile's resistor bottom at full scale from the drawn Metal1: the row rails, the side straps, their bridges and the guard ring, as one resistor network at the kit's 110 mohm/sq, with each unit's emitter current of 20.03 uA entering its right strap where the chain ends, and the VSS pin at the middle of the ring's bottom side as the reference. A cell's current moves by its rise over I R + VT (0.426 V), so a cell of n units moves by n times its rise against the array mean, divided by 0.426 V, in LSB. The budget is 0.05 LSB a cell against the mean, 2.7 mV for a unary cell. The report of `make layout` at commit 61287f3 is given in the table below (build/reports/dac6_irdrop.json).
 
 | Cell | Rise | Against the mean | In LSB |
 |---|---|---|---|
@@ -91,6 +91,15 @@ Two planted faults of signoff/dac6.toml draw the array again in a patched copy a
 
 Every cell holds the budget by a factor of 45 or more, because cc2d gives every cell the same spread of distances from the pin. tests/test_irdrop.py solves the same network again in ngspice and finds every modelled wire in the drawn Metal1. The comparison with an operating point of the rc-extracted array fails: the extraction gives 1.0 mV to 1.1 mV where the report gives 3.3 mV to 3.5 mV. The extraction keeps 17.8 ohm at C0's own resistor terminal (4.7 ohm in the model) but only 0.9 ohm from there to the neighbouring CREF tile (3.0 ohm in the model). Twenty straps of 0.3 um over the 62 um from the centre to the ring cannot give less than 1.14 ohm even with perfect spreading, so the extraction merges most of the grid. The case is listed in signoff/pending (kutsize:miss:irdrop_crosscheck, kutsize:crosscheck:ir_drop).
 
+The array's own rows judge the same extracted netlist at every corner. benches/array_dc.sp feeds the eleven collectors 1.28 mA from one node that VB follows 0.25 V lower, so one operating point finds the full-scale VB, and benches/array_post.py builds the 64 codes from the ten cell currents against the endpoint line. The figures of the whole `signoff run` at commit 61287f3 are given in the table below. They stay small because cc2d balances the ground rise, and the extraction's merged grid makes them smaller still (section 6).
+
+| Corner | VB | INL | DNL |
+|---|---|---|---|
+| typ | 1.110 V | 0.0008 LSB | 0.0011 LSB |
+| slow | 1.041 V | 0.0007 LSB | 0.0010 LSB |
+| fast | 1.144 V | 0.0009 LSB | 0.0013 LSB |
+| hot | 0.940 V | 0.0008 LSB | 0.0012 LSB |
+
 ## 7. dac6_core
 
 dac6_core places the array under one row of its cascodes and switches: dac6_switch_1, _2 and _4 for C0, C1 and C2, the reference's cascode dac6_cascode_1, and seven dac6_switch_8 for C3 to C9, from left to right, 1 um apart. The switch cells are wider than the tile pitch where they carry 8 units (29.5 um against 28 um) and narrower where they carry fewer, so the row does not follow the tile columns. It sits 2.5 um above the array's bus rows, and its 244 um fit within the array's 280 um. Every cell reaches its collector bus wherever it lies along the row, because each bus runs from the array's left edge to the last column of its net. The binary cells and the reference sit at the left, because their buses end over the middle of the array. A cell's C bar drops on Metal4 to its bus in a gap between the tiles' track groups, and `place` refuses a cell whose C bar has no such place over its bus. The cascode gates join on one Metal2 line, the IOUTP and IOUTN bars rise on Metal4 to two Metal5 buses above the row, and the row has its own P+ guard ring, joined to the array's by three Metal1 links. The outline is 283.8 um x 177.0 um (50224 um2).
@@ -106,4 +115,4 @@ The ports are listed in the table below.
 | VB | Metal5 | the array's VB bus |
 | VSS | Metal1 | middle of the array ring's bottom side |
 
-dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at the commit that adds this section. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in the tests. Their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
+dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at commit 61287f3. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in the tests. Their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
