@@ -71,7 +71,7 @@ def entry_y(segments):
 
 
 def network(table, segments, sheet):
-    """Conductance matrix, the node of each active tile's entry, and the reference node."""
+    """Edges of the Metal1 network, its node count, each active tile's entry node and the reference."""
     layout = wires(table)
     width, height = table.pitch
     x0, y0 = table.origin
