@@ -122,7 +122,7 @@ def candidate_rows(report, table, chosen):
         report.figures["candidates"].append(entry)
 
 
-def vce_table(report, rows, limit_failures):
+def vce_table(report, rows):
     report.title("VCE of the npn13G2 at full scale, the collector set by its cascode")
     report.text(f"  {'Corner':14s} {'Unit':>8s} {'Reference':>10s} {'IB unit':>10s} {'IB ref':>10s}")
     report.figures["vce"] = []
@@ -281,7 +281,7 @@ def run(args):
     results = corners.run(kit, unit_text, lsb, bias.sink_a, work / "corners")
     vce = corners.vce_rows(results, chosen["emitters"])
     headroom = corners.headroom_rows(results)
-    vce_table(report, vce, None)
+    vce_table(report, vce)
     headroom_table(report, headroom)
 
     # base node and wake-up

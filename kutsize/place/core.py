@@ -65,17 +65,14 @@ def draw_core(drawing, cells, array_cell, table, array_shapes, name="dac6_core")
     x = table.origin[0]
     placed = []
     for net, child in ROW:
-        instance = place(cell, cells[child], x, row_y)
+        place(cell, cells[child], x, row_y)
         ports = {port: (layer, shape.moved(x, row_y)) for port, (layer, shape) in
                  ports_of(drawing, cells[child]).items()}
         placed.append((net, child, cells[child], ports))
         x += cells[child].dbbox().width() + CELL_GAP
     row = box(table.origin[0], row_y, x - CELL_GAP, row_y + max(c[2].dbbox().height() for c in placed))
 
-    shapes = []
-
     def add(layer, shape):
-        shapes.append((layer, shape))
         rect(drawing, cell, layer, shape)
 
     # collectors down to the array's buses
