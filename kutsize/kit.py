@@ -93,6 +93,11 @@ class Kit:
                     digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
         return "sha256:" + digest.hexdigest()[:16]
 
+    @property
+    def magic_extract(self):
+        """Magic's extraction table of the kit: capacitance and resistance of every layer."""
+        return self.tech / "magic" / f"{self.name}-extract.tech"
+
     def section(self, library, name):
         return f".lib {self.models / library} {name}"
 

@@ -178,7 +178,7 @@ def test_prediction_matches_the_extracted_block(kit, extracted, corner_name, vba
 
 def test_wiring_share_needs_the_kit_table(kit, monkeypatch, tmp_path):
     (tmp_path / "magic").mkdir()
-    (tmp_path / "magic" / basecap.EXTRACT).write_text("extract\n style ngspice\n")
+    (tmp_path / "magic" / "ihp-sg13g2-extract.tech").write_text("extract\n style ngspice\n")
     monkeypatch.setattr(kit, "tech", tmp_path)
     with pytest.raises(basecap.CapacitanceError, match="no typical variant"):
         basecap.wiring_per_tile(kit, 2)

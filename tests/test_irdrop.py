@@ -68,7 +68,7 @@ def test_two_unequal_cells_in_either_order(table, order):
 
 def test_missing_kit_table_fails(kit, monkeypatch, tmp_path):
     (tmp_path / "magic").mkdir()
-    (tmp_path / "magic" / irdrop.EXTRACT).write_text("extract\n")
+    (tmp_path / "magic" / "ihp-sg13g2-extract.tech").write_text("extract\n")
     monkeypatch.setattr(kit, "tech", tmp_path)
     with pytest.raises(irdrop.DropError, match="no Metal1 resistance"):
         irdrop.sheet_resistance(kit)

@@ -18,3 +18,7 @@ def test_every_layout_keeps_the_rules(extracted, cell):
     for result in results:
         print(f"\n{rules.describe(result)}")
     assert not any(result.fails for result in results)
+
+    # every cell holds N+ diffusion, so LU.b must find some, or its layers are wrong
+    latchup = next(result for result in results if result.rule == "LU.b")
+    assert latchup.applies, latchup.reason

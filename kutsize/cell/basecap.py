@@ -12,7 +12,6 @@ FREQUENCY = 1e6          # Hz, where the base admittance is capacitive
 RAMP      = 1e-9         # s, VB from VSS to its final value
 SETTLE    = 40e-9        # s, end of the charge integral
 RAIL_W    = tile.BASE_RAIL[1] - tile.BASE_RAIL[0]
-EXTRACT   = "ihp-sg13g2-extract.tech"
 
 
 class CapacitanceError(Exception):
@@ -25,7 +24,7 @@ class CapacitanceError(Exception):
 
 def metal2_coefficients(kit):
     """Metal2 area (aF/um2) and perimeter (aF/um) capacitance to substrate, typical variant."""
-    path = kit.tech / "magic" / EXTRACT
+    path = kit.magic_extract
     text = path.read_text(errors="replace")
     start = text.find("variants ()")
     if start < 0:

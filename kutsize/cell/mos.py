@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from kutsize.cell.relation import thermal_voltage
 from kutsize.fit import benches, laws
 from kutsize.fit.fitfile import FitFileError
 from kutsize.runner import Job, RunError, run_all
@@ -14,8 +15,6 @@ from kutsize.runner import Job, RunError, run_all
 UNIT_DEVICE = "sg13_lv_nmos"
 SWITCH_DEVICE = "sg13_hv_nmos"
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 # the MOS unit gets the npn13G2 unit's 0.4 V degeneration budget as its VDS, and an
 # overdrive of 0.3 V keeps 0.1 V between VDSsat, which is about the overdrive, and that budget
@@ -291,7 +290,7 @@ def switch_check(kit, content, units, avdd, work, lsb=20e-6):
     currents = sweep_currents(figures, len(gates), f"switch of {units} units")
 
     # threshold, overdrive and slope factor
-    thermal = BOLTZMANN * (corner.temp + 273.15) / CHARGE
+    thermal = thermal_voltage(corner.temp)
     vt = threshold(gates, currents, benches.DEVICES[SWITCH_DEVICE].current, w_um / SWITCH_L)
     cell = units * lsb
     overdrive = crossing(gates, currents, cell) - vt

@@ -14,7 +14,6 @@ from kutsize.place import array
 from kutsize.place.table import COLUMNS, DUMMY, ROWS, UNITS
 
 BUDGET_LSB = 0.05       # a cell's rise against the array mean
-EXTRACT = "ihp-sg13g2-extract.tech"
 
 
 class DropError(Exception):
@@ -23,7 +22,7 @@ class DropError(Exception):
 
 def sheet_resistance(kit):
     """Metal1 ohm per square, from Magic's extraction table of the kit."""
-    path = kit.tech / "magic" / EXTRACT
+    path = kit.magic_extract
     match = re.search(r"^\s*resist\s+\(allm1\)/metal1\s+([\d.]+)\s*$", path.read_text(errors="replace"), re.M)
     if match is None:
         raise DropError(f"no Metal1 resistance in {path}")
