@@ -40,8 +40,16 @@ prove: install
 # Layout
 # ============================================================================
 
+# the cells that signoff/dac6.toml signs off, each drawn by place into build/gds;
+# build/dac6.gds is a second copy of dac6_array and is not measured again
+CELLS   = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/dac6.toml", "rb"))["library"]["cells"])')
+LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
+
 layout: cell
-	$(PYTHON) -m kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out $(BUILD)/dac6.gds
+	$(if $(CELLS),,$(error no cells read from signoff/dac6.toml [library]))
+	$(PYTHON) -m kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out $(BUILD)/dac6.gds \
+		--gds $(BUILD)/gds
+	$(PYTHON) -m kutsize.rules --table --json $(BUILD)/reports/rules.json $(LAYOUTS)
 
 schematics: layout
 	cp $(BUILD)/cells/*.spice cells/

@@ -10,38 +10,61 @@ from kutsize.cell.proof import ProofError
 from kutsize.cell.sizing import SizingError
 from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
+from kutsize.fit.benches import INSTANCES
 from kutsize.kit import KitError
 from kutsize.place import command as place_command
 from kutsize.place.core import CoreError
+from kutsize.place.irdrop import DropError
 from kutsize.place.router import RouteError
 from kutsize.place.table import TableError
 from kutsize.runner import RunError
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="kutsize")
+    top = argparse.ArgumentParser(prog="kutsize",
+                                  description="Sizing and layout of current-source arrays on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
 
-    fit = commands.add_parser("fit", help="mismatch Monte Carlo and fitted laws")
-    fit.add_argument("--pdk", default="ihp-sg13g2")
-    fit.add_argument("--device", action="append")
-    fit.add_argument("--res", action="append")
-    fit.add_argument("--runs", type=int)
-    fit.add_argument("--seed", type=int)
-    fit.add_argument("--out", default=str(fitfile.DEFAULT))
-    fit.add_argument("--work", default=str(fit_command.WORK))
-    fit.add_argument("--jobs", type=int)
-    fit.add_argument("--show", metavar="DEVICE")
-    fit.add_argument("--fit", default=str(fitfile.DEFAULT))
-    fit.add_argument("--w", type=float)
-    fit.add_argument("--l", type=float)
-    fit.add_argument("--nx", type=int, default=1)
-    fit.add_argument("--count", type=int, default=1)
+    fit = commands.add_parser("fit", help="mismatch Monte Carlo and fitted laws",
+                              description="Fit the mismatch laws of kit devices by Monte Carlo, "
+                                          "or show a fitted sigma with --show")
+    fit.add_argument("--pdk", default="ihp-sg13g2",
+                     help="process kit under PDK_ROOT (default %(default)s)")
+    fit.add_argument("--device", action="append",
+                     help="device to fit, as in npn13G2, repeatable; name at least one --device or --res")
+    fit.add_argument("--res", action="append",
+                     help="resistor to fit, as in rppd; repeatable")
+    fit.add_argument("--runs", type=int,
+                     help=f"Monte Carlo seeds per geometry, {INSTANCES} instances each; required for a fit")
+    fit.add_argument("--seed", type=int,
+                     help="first Monte Carlo seed, 1 or more; required for a fit")
+    fit.add_argument("--out", default=str(fitfile.DEFAULT),
+                     help="fit file written; its other devices are kept (default %(default)s)")
+    fit.add_argument("--work", default=str(fit_command.WORK),
+                     help="folder of the ngspice runs (default %(default)s)")
+    fit.add_argument("--jobs", type=int,
+                     help="ngspice runs at once; one per available CPU when left out")
+    fit.add_argument("--show", metavar="DEVICE",
+                     help="print the fitted sigma of DEVICE from --fit instead of fitting")
+    fit.add_argument("--fit", default=str(fitfile.DEFAULT),
+                     help="fit file that --show reads (default %(default)s)")
+    fit.add_argument("--w", type=float,
+                     help="width for --show of rppd or a MOS, um; required there")
+    fit.add_argument("--l", type=float,
+                     help="length for --show of rppd or a MOS, um; required there")
+    fit.add_argument("--nx", type=int, default=1,
+                     help="emitter Nx for --show of npn13G2 (default %(default)s)")
+    fit.add_argument("--count", type=int, default=1,
+                     help="separate instances in the group for --show (default %(default)s)")
 
-    cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof")
+    cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof",
+                               description="Size the unit current source from the fitted laws, "
+                                           "check it at every corner and report")
     cell_command.add_arguments(cell)
 
-    place = commands.add_parser("place", help="tiles, array, routing, schematics and placement table")
+    place = commands.add_parser("place", help="tiles, array, routing, schematics and placement table",
+                                description="Draw the dac6 cells and array from the chosen unit, "
+                                            "with schematics, placement table and IR-drop report")
     place_command.add_arguments(place)
     return top
 
@@ -59,7 +82,7 @@ def main(argv=None):
             fit_command.run(args)
     except (fit_command.UsageError, cell_command.UsageError, place_command.UsageError,
             fitfile.FitFileError, KitError, RunError, SizingError, ProofError, RouteError,
-            TableError, CoreError) as error:
+            TableError, CoreError, DropError) as error:
         print(f"kutsize {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

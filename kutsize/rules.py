@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import sys
 import time
@@ -284,7 +285,8 @@ def measure_wide(layout, top, name, rule):
                       reason=f"no {lines} line wider than {rule.width:g} um")
     if nearest is None:
         return Result(rule.name, name, top.name, rule.space, None, (reach - limit) * dbu,
-                      layer=", ".join(wide_layers), at_least=True)
+                      layer=", ".join(wide_layers), at_least=True,
+                      reason=f"no space under {reach * dbu:g} um beside a wide line")
 
     space, pair, layer = nearest
     center = pair.bbox().center()
@@ -333,14 +335,95 @@ def describe(result):
 
 
 # ============================================================================
+# Table and report
+# ============================================================================
+
+def names_of(measured):
+    """Top cell names, or the GDS paths where two layouts share a top cell."""
+    cells = [results[0].cell for _, results in measured]
+    if len(set(cells)) == len(cells):
+        return cells
+    return [str(path) for path, _ in measured]
+
+
+def shown(result):
+    if result is None or not result.applies:
+        return "n/a"
+    if result.at_least:
+        return f">={result.margin:.3f}"
+    margin = "-inf" if math.isinf(result.margin) else f"{result.margin:.3f}"
+    return f"{margin} !" if result.fails else margin
+
+
+def table(measured):
+    """Smallest margin of every rule, a row per cell and a last row over all cells."""
+    names = names_of(measured) + ["all cells"]
+    rows = [{result.rule: result for result in results} for _, results in measured]
+    rows.append({rule: least([row[rule] for row in rows]) for rule in RULES})
+
+    width = max(len(name) for name in names)
+    text = ["Smallest margin of each rule in um, ! where negative, >= where nothing is within reach",
+            f"  {'Cell':{width}s}" + "".join(f" {rule:>10s}" for rule in RULES)]
+    for name, row in zip(names, rows):
+        text.append(f"  {name:{width}s}" + "".join(f" {shown(row.get(rule)):>10s}" for rule in RULES))
+    return "\n".join(text)
+
+
+def rounded(value):
+    return round(value, 4) if isinstance(value, float) else value
+
+
+def entry(result):
+    return {"applies":  result.applies,
+            "fails":    result.fails,
+            "figure":   rounded(result.figure),
+            "limit":    result.limit,
+            "margin":   rounded(result.margin),
+            "at_least": result.at_least,
+            "at":       None if result.at is None else [rounded(value) for value in result.at],
+            "layer":    result.layer,
+            "reason":   result.reason}
+
+
+def report(measured):
+    """Every rule of every cell, and the smallest margin of each rule over all cells."""
+    names = names_of(measured)
+    cells = {name: {"gds": str(path), "cell": results[0].cell,
+                    "rules": {result.rule: entry(result) for result in results}}
+             for name, (path, results) in zip(names, measured)}
+
+    name_of = {str(path): name for name, (path, _) in zip(names, measured)}
+    smallest = {}
+    for rule in RULES:
+        found = [result for _, results in measured for result in results if result.rule == rule]
+        worst = least(found)
+        if worst is None:
+            smallest[rule] = {"cell": None} | entry(Result(rule, "", "", found[0].limit,
+                                                          reason="not applicable in any cell"))
+        else:
+            smallest[rule] = {"cell": name_of[str(worst.layout)]} | entry(worst)
+
+    failing = sum(result.fails for _, results in measured for result in results)
+    return {"unit": "um", "negative_margins": failing, "smallest": smallest, "cells": cells}
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kutsize.rules",
                                      description="LU.b and wide-metal spacing of GDS layouts")
-    parser.add_argument("gds", nargs="+")
+    parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
+    parser.add_argument("--table", action="store_true",
+                        help="print a table of margins, a row per cell, instead of every measurement")
+    parser.add_argument("--json", metavar="PATH",
+                        help="write every measurement and the smallest margins to PATH")
     args = parser.parse_args(argv)
+
+    # drop the last report first, so that a run stopped by a bad GDS leaves none behind
+    if args.json:
+        Path(args.json).unlink(missing_ok=True)
 
     started = time.perf_counter()
     loaded = []
@@ -351,11 +434,20 @@ def main(argv=None):
             print(f"rules: {error}", file=sys.stderr)
             return 2
 
-    results = []
+    measured = []
     for layout, top, path in loaded:
-        for result in measure_layout(layout, top, path):
-            results.append(result)
-            print(f"{path}  {result.rule:<6}  {describe(result)}")
+        try:
+            measured.append((path, measure_layout(layout, top, path)))
+        except RuleError as error:
+            print(f"rules: {path}: {error}", file=sys.stderr)
+            return 2
+
+    results = [result for _, found in measured for result in found]
+    if args.table:
+        print(table(measured))
+    else:
+        for result in results:
+            print(f"{result.layout}  {result.rule:<6}  {describe(result)}")
 
     print()
     for rule in RULES:
@@ -371,15 +463,21 @@ def main(argv=None):
         print(f"smallest margin of {rule}: {margin} in {worst.layout} at "
               f"({worst.at[0]:.3f}, {worst.at[1]:.3f}) um in {worst.cell}")
 
+    if args.json:
+        path = Path(args.json)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(report(measured), indent=1) + "\n")
+        print(f"wrote {path}")
+
     failing = [result for result in results if result.fails]
     for result in failing:
         print(f"FAIL {result.rule} in {result.layout}: {describe(result)}")
-    measured = f"{len(loaded)} layout{'s' if len(loaded) > 1 else ''} in " \
+    elapsed = f"{len(loaded)} layout{'s' if len(loaded) > 1 else ''} in " \
         f"{time.perf_counter() - started:.1f} s"
     if failing:
-        print(f"rules: {len(failing)} negative margin{'s' if len(failing) > 1 else ''}, {measured}")
+        print(f"rules: {len(failing)} negative margin{'s' if len(failing) > 1 else ''}, {elapsed}")
         return 1
-    print(f"rules: no negative margin, {measured}")
+    print(f"rules: no negative margin, {elapsed}")
     return 0
 
 

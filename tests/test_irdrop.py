@@ -11,7 +11,7 @@ import pytest
 
 from kutsize import spice
 from kutsize.layout.draw import LAYERS
-from kutsize.place import irdrop
+from kutsize.place import irdrop, raster
 from kutsize.place.table import UNITS, load
 
 from conftest import passes_or_listed
@@ -21,6 +21,7 @@ RUNS = ROOT / "build" / "tests" / "irdrop"
 SWING = 0.4259
 CURRENT = 20.03e-6
 SEGMENTS = 2
+LENGTH = 19.39
 
 
 @pytest.fixture(scope="module")
@@ -72,6 +73,24 @@ def test_missing_kit_table_fails(kit, monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "tech", tmp_path)
     with pytest.raises(irdrop.DropError, match="no Metal1 resistance"):
         irdrop.sheet_resistance(kit)
+    with pytest.raises(irdrop.DropError, match="no pc contact resistance"):
+        irdrop.cut_resistance(kit)
+
+
+def test_table_values_come_from_the_default_variant(kit, monkeypatch, tmp_path):
+    (tmp_path / "magic").mkdir()
+    (tmp_path / "magic" / "ihp-sg13g2-extract.tech").write_text(
+        "variants (),(lvs)\n resist (allm1)/metal1 110\n contact pc 15000\n"
+        "variants (hrhc),(hrlc)\n resist (allm1)/metal1 135\n contact pc 20000\n")
+    monkeypatch.setattr(kit, "tech", tmp_path)
+    assert irdrop.sheet_resistance(kit) == pytest.approx(0.110)
+    assert irdrop.cut_resistance(kit) == pytest.approx(15.0)
+
+
+def test_bar_against_a_hand_figure():
+    # 28 um tile, 19.39 um body: contact at 23.975 um, strap middle at 27.6 um, 0.46 um of head Metal1
+    assert irdrop.bar_resistance(28.0, 2, 19.39, 0.11) == pytest.approx(0.11 * 3.625 / 0.46, rel=1e-9)
+    assert irdrop.bar_resistance(28.0, 3, 19.39, 0.11) == pytest.approx(0.11 * 3.625 / 0.46, rel=1e-9)
 
 
 # ============================================================================
@@ -79,8 +98,8 @@ def test_missing_kit_table_fails(kit, monkeypatch, tmp_path):
 # ============================================================================
 
 def test_network_solves_alike_in_ngspice(kit, table, sheet):
-    edges, count, entries, reference = irdrop.network(table, SEGMENTS, sheet)
-    tiles, _ = irdrop.rises(table, SEGMENTS, CURRENT, sheet)
+    edges, count, entries, reference = irdrop.network(table, SEGMENTS, LENGTH, sheet)
+    tiles, _ = irdrop.rises(table, SEGMENTS, LENGTH, CURRENT, sheet)
     lines = ["Metal1 ground network of dac6_array"]
     lines += [f"R{k} n{a} n{b} {r:.9e}" for k, (a, b, r) in enumerate(edges)]
     lines += [f"I{k} 0 n{index} {CURRENT:.9e}" for k, index in enumerate(entries.values())]
@@ -94,7 +113,7 @@ def test_network_solves_alike_in_ngspice(kit, table, sheet):
     figures = spice.run("\n".join(lines) + "\n", RUNS / "network", kit)
     for key, value in tiles.items():
         assert figures[key] == pytest.approx(value, rel=1e-6)
-    doubled, _ = irdrop.rises(table, SEGMENTS, CURRENT, 2 * sheet)
+    doubled, _ = irdrop.rises(table, SEGMENTS, LENGTH, CURRENT, 2 * sheet)
     assert all(doubled[key] == pytest.approx(2 * value, rel=1e-9) for key, value in tiles.items())
 
 
@@ -158,7 +177,9 @@ def resistor_bottoms(netlist):
     return bottoms
 
 
-def test_report_matches_the_extracted_array(kit, extracted, table, sheet):
+@pytest.fixture(scope="module")
+def extracted_rises(kit, extracted):
+    """Each cell's rise at its resistor bottoms in the rc-extracted array at typ, and the unit current."""
     netlist = extracted["dac6_array"]
     bottoms = resistor_bottoms(netlist)
     assert {cell: len(nodes) for cell, nodes in bottoms.items()} == UNITS
@@ -175,13 +196,41 @@ def test_report_matches_the_extracted_array(kit, extracted, table, sheet):
     figures = spice.run("\n".join(lines) + "\n", RUNS / "extracted", kit)
 
     current = figures["total"] / sum(UNITS.values()) / 0.99869
-    model = irdrop.report(table, SEGMENTS, current, SWING, sheet)
+    rises = {cell: sum(figures[f"v_{cell.lower()}_{k}"] for k in range(len(nodes))) / len(nodes)
+             for cell, nodes in bottoms.items()}
+    return rises, current
+
+
+def test_report_matches_the_extracted_array(kit, extracted_rises, table, sheet):
+    simulated, current = extracted_rises
+    model = irdrop.report(table, SEGMENTS, LENGTH, current, SWING, sheet, irdrop.cut_resistance(kit))
     tolerance = 0.2 * model["largest_v"]
     worst = 0.0
-    for cell, nodes in bottoms.items():
-        simulated = sum(figures[f"v_{cell.lower()}_{k}"] for k in range(len(nodes))) / len(nodes)
+    for cell, value in simulated.items():
         predicted = model["cells"][cell]["rise_v"]
-        print(f"\n{cell}: report {predicted * 1e3:.3f} mV, extracted {simulated * 1e3:.3f} mV")
-        worst = max(worst, abs(predicted - simulated))
+        print(f"\n{cell}: report {predicted * 1e3:.3f} mV, extracted {value * 1e3:.3f} mV")
+        worst = max(worst, abs(predicted - value))
+    print(f"worst {worst * 1e3:.3f} mV apart, tolerance {tolerance * 1e3:.3f} mV")
     passes_or_listed("irdrop_crosscheck", worst <= tolerance,
                      f"worst cell {worst * 1e3:.3f} mV apart, tolerance {tolerance * 1e3:.3f} mV")
+
+
+def test_taps_without_resistance_reproduce_the_extraction(kit, extracted_rises, table, sheet):
+    """The drawn Metal1 with the tap diffusion at 0 ohm/sq gives the extraction's rise.
+
+    Magic's table has no resistance class for p+ diffusion, so the guard ring
+    and every tile's tap strip extract as ideal conductors under the Metal1.
+    """
+    simulated, current = extracted_rises
+    report = ROOT / "build" / "reports" / "dac6_irdrop.json"
+    raster_rises, _, _, _ = raster.run(ROOT / "build" / "gds" / "dac6_array.gds",
+                                       ROOT / "build" / "reports" / "dac6_placement.json", report, sheet,
+                                       taps_sheet=0.0, kit=kit)
+    contact = current * irdrop.cut_resistance(kit)
+    worst = 0.0
+    for cell, value in simulated.items():
+        predicted = raster_rises[cell] * current / raster.reported_metal(report)[1] + contact
+        print(f"\n{cell}: taps at 0 ohm/sq {predicted * 1e3:.3f} mV, extracted {value * 1e3:.3f} mV")
+        worst = max(worst, abs(predicted - value) / value)
+    print(f"worst {worst * 100:.1f}% apart")
+    assert worst <= 0.10, f"worst cell {worst * 100:.1f}% apart"

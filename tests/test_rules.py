@@ -2,12 +2,14 @@
 # test_rules.py         LU.b and wide-metal spacing on small drawn cases
 # ----------------------------------------------------------------------------
 
+import json
 import math
+import re
 
 import klayout.db as db
 import pytest
 
-from kutsize.rules import LAYERS, RuleError, least, main, measure
+from kutsize.rules import LAYERS, RULES, RuleError, least, main, measure
 
 DBU = 0.001
 
@@ -16,10 +18,10 @@ DBU = 0.001
 # Drawn cases
 # ============================================================================
 
-def new_layout():
+def new_layout(name="top"):
     layout = db.Layout()
     layout.dbu = DBU
-    layout.create_cell("top")
+    layout.create_cell(name)
     return layout
 
 
@@ -246,3 +248,143 @@ def test_garbled_gds_fails(tmp_path, capsys):
 def test_gds_without_cells_fails(tmp_path):
     with pytest.raises(RuleError, match="holds no cell"):
         measure(write(tmp_path, db.Layout()))
+
+
+# ============================================================================
+# Table and report
+# ============================================================================
+
+FIELDS = {"applies", "fails", "figure", "limit", "margin", "at_least", "at", "layer", "reason"}
+
+
+def both_rules(name, space, left):
+    """Metal1 at space beside a wide line, and N+ Activ reaching left of a tie."""
+    layout = new_layout(name)
+    draw(layout, "Metal1", 0, 0, 4, 0.4)
+    draw(layout, "Metal1", 1, 0.4 + space, 3, 0.6 + space)
+    tie(layout, 0, 10, 1, 11)
+    nplus(layout, left, 10, left + 1, 11)
+    return layout
+
+
+def table_rows(printed):
+    """The printed table, as the cell of each row against its columns."""
+    lines = printed.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.split()[:1] == ["Cell"])
+    rows = {}
+    for line in lines[first + 1:]:
+        if not line.strip():
+            break
+        name, *columns = re.split(r"\s{2,}", line.strip())
+        rows[name] = dict(zip(RULES, columns))
+    return rows
+
+
+def test_report_holds_every_cell_and_rule(tmp_path, capsys):
+    paths = [write(tmp_path, both_rules(name, 0.23, 5.0), f"{name}.gds") for name in ("alpha", "beta")]
+    report = tmp_path / "reports" / "rules.json"
+    assert main(["--table", "--json", str(report)] + [str(path) for path in paths]) == 0
+    assert f"wrote {report}" in capsys.readouterr().out
+
+    content = json.loads(report.read_text())
+    assert content["negative_margins"] == 0
+    assert set(content["cells"]) == {"alpha", "beta"}
+    for name, path in zip(("alpha", "beta"), paths):
+        cell = content["cells"][name]
+        assert cell["gds"] == str(path)
+        assert set(cell["rules"]) == set(RULES)
+        assert all(set(found) == FIELDS for found in cell["rules"].values())
+
+        metal = cell["rules"]["M1.e"]
+        assert metal["applies"] and not metal["fails"]
+        assert metal["figure"] == pytest.approx(0.23, abs=DBU / 2)
+        assert metal["margin"] == pytest.approx(0.01, abs=DBU / 2)
+        assert metal["limit"] == 0.22
+        assert metal["at"][1] == pytest.approx(0.4 + 0.23 / 2, abs=DBU)
+        assert cell["rules"]["LU.b"]["margin"] == pytest.approx(15.0, abs=DBU)
+
+        wide = cell["rules"]["Mn.f"]
+        assert not wide["applies"] and wide["margin"] is None
+        assert "wider than" in wide["reason"]
+
+    assert set(content["smallest"]) == set(RULES)
+    assert content["smallest"]["TM2.bR"]["cell"] is None
+    assert content["smallest"]["TM2.bR"]["reason"] == "not applicable in any cell"
+
+
+def test_report_names_layouts_by_path_where_top_cells_repeat(tmp_path, capsys):
+    paths = [write(tmp_path, lines("Metal1", 0.4, space, 2.0), f"space_{space}.gds")
+             for space in (0.23, 0.25)]
+    report = tmp_path / "rules.json"
+    assert main(["--table", "--json", str(report)] + [str(path) for path in paths]) == 0
+
+    assert set(table_rows(capsys.readouterr().out)) == {str(path) for path in paths} | {"all cells"}
+    content = json.loads(report.read_text())
+    assert set(content["cells"]) == {str(path) for path in paths}
+    assert content["smallest"]["M1.e"]["cell"] == str(paths[0])
+
+
+@pytest.mark.parametrize("fault", ["space", "tie"])
+def test_violation_fails_and_is_marked(tmp_path, capsys, fault):
+    good = write(tmp_path, both_rules("good", 0.23, 5.0), "good.gds")
+    bad = new_layout("bad")
+    if fault == "space":
+        bad = both_rules("bad", 0.21, 5.0)
+    else:
+        nplus(bad, 0, 0, 1, 1)
+    report = tmp_path / "rules.json"
+    assert main(["--table", "--json", str(report), str(good),
+                 str(write(tmp_path, bad, "bad.gds"))]) == 1
+
+    rule, margin, shown = {"space": ("M1.e", -0.01, "-0.010 !"),
+                           "tie":   ("LU.b", -math.inf, "-inf !")}[fault]
+    rows = table_rows(capsys.readouterr().out)
+    assert rows["bad"][rule] == shown
+    assert rows["all cells"][rule] == shown
+    assert "!" not in "".join(rows["good"].values())
+
+    content = json.loads(report.read_text())
+    assert content["negative_margins"] == 1
+    found = content["cells"]["bad"]["rules"][rule]
+    assert found["fails"]
+    assert found["margin"] == pytest.approx(margin, abs=DBU / 2)
+    assert not content["cells"]["good"]["rules"][rule]["fails"]
+    assert content["smallest"][rule]["cell"] == "bad"
+    assert content["smallest"][rule]["fails"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_smallest_margin_of_each_rule_in_both_orders(tmp_path, capsys, order):
+    # near holds the smaller M1.e margin and far the smaller LU.b margin
+    cells = {"near": both_rules("near", 0.23, 5.0), "far": both_rules("far", 0.25, 9.0)}
+    paths = [write(tmp_path, layout, f"{name}.gds") for name, layout in cells.items()]
+    report = tmp_path / "rules.json"
+    assert main(["--table", "--json", str(report)] + [str(paths[index]) for index in order]) == 0
+
+    rows = table_rows(capsys.readouterr().out)
+    assert (rows["near"]["M1.e"], rows["far"]["M1.e"], rows["all cells"]["M1.e"]) == \
+        ("0.010", "0.030", "0.010")
+    assert (rows["near"]["LU.b"], rows["far"]["LU.b"], rows["all cells"]["LU.b"]) == \
+        ("15.000", "11.000", "11.000")
+    assert rows["all cells"]["Mn.e"] == "n/a"
+
+    smallest = json.loads(report.read_text())["smallest"]
+    assert (smallest["M1.e"]["cell"], smallest["LU.b"]["cell"]) == ("near", "far")
+    assert smallest["M1.e"]["margin"] == pytest.approx(0.01, abs=DBU / 2)
+    assert smallest["LU.b"]["margin"] == pytest.approx(11.0, abs=DBU)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_bad_gds_fails_and_leaves_no_report(tmp_path, capsys, fault):
+    good = write(tmp_path, both_rules("good", 0.23, 5.0), "good.gds")
+    bad = tmp_path / f"{fault}.gds"
+    if fault == "garbled":
+        bad.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
+    report = tmp_path / "rules.json"
+    report.write_text("{}\n")
+
+    assert main(["--table", "--json", str(report), str(good), str(bad)]) == 2
+    captured = capsys.readouterr()
+    assert f"GDS {bad} " in captured.err
+    assert "Cell" not in captured.out
+    assert not report.exists()

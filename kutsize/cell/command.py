@@ -368,18 +368,33 @@ def agreement(kit, content, lsb, chosen, table, args, work):
 
 
 def add_arguments(parser):
-    parser.add_argument("--bits", type=int)
-    parser.add_argument("--split")
-    parser.add_argument("--lsb")
-    parser.add_argument("--inl", type=float, default=0.5)
-    parser.add_argument("--dnl", type=float, default=0.3)
-    parser.add_argument("--yield", dest="yield_", type=float, default=0.95)
-    parser.add_argument("--dominance", type=float, default=1.25)
-    parser.add_argument("--margin", type=float, default=2.0)
-    parser.add_argument("--fit", default=str(fitfile.DEFAULT))
-    parser.add_argument("--pdk", default="ihp-sg13g2")
-    parser.add_argument("--report", default=str(REPORT))
-    parser.add_argument("--agreement", default=str(AGREEMENT))
-    parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--emitters", type=int)
-    parser.add_argument("--prove", action="store_true")
+    parser.add_argument("--bits", type=int,
+                        help="resolution of the converter, 2 or more; required")
+    parser.add_argument("--split",
+                        help="unary and binary bits, as in 3u3b, 6b or 6u; required")
+    parser.add_argument("--lsb",
+                        help="current of one LSB, A, as in 20u; required")
+    parser.add_argument("--inl", type=float, default=0.5,
+                        help="INL limit against the endpoint line, LSB (default %(default)s)")
+    parser.add_argument("--dnl", type=float, default=0.3,
+                        help="DNL limit, LSB (default %(default)s)")
+    parser.add_argument("--yield", dest="yield_", metavar="YIELD", type=float, default=0.95,
+                        help="share of arrays that meet --inl and --dnl, 0 to 1 (default %(default)s)")
+    parser.add_argument("--dominance", type=float, default=1.25,
+                        help="least resistor term over IS term at the fit's bounds (default %(default)s)")
+    parser.add_argument("--margin", type=float, default=2.0,
+                        help="least required sigma over predicted sigma, 1 or more (default %(default)s)")
+    parser.add_argument("--fit", default=str(fitfile.DEFAULT),
+                        help="fit file of the mismatch laws (default %(default)s)")
+    parser.add_argument("--pdk", default="ihp-sg13g2",
+                        help="process kit under PDK_ROOT (default %(default)s)")
+    parser.add_argument("--report", default=str(REPORT),
+                        help="unit report written, JSON (default %(default)s)")
+    parser.add_argument("--agreement", default=str(AGREEMENT),
+                        help="agreement report written by --prove, JSON (default %(default)s)")
+    parser.add_argument("--work", default=str(WORK),
+                        help="folder of the ngspice runs (default %(default)s)")
+    parser.add_argument("--emitters", type=int,
+                        help="npn13G2 instances M, even; left out, the least M meeting --dominance and --margin")
+    parser.add_argument("--prove", action="store_true",
+                        help="then prove the predicted sigma against Monte Carlo, if every check passed")

@@ -14,7 +14,7 @@ POLE_RATIO = 4           # VB pole over the loop's crossover
 
 @dataclass(frozen=True)
 class Bias:
-    """The bias block's values, assumed from the plan until the block is drawn."""
+    """The bias block's values, assumed until the block is drawn."""
     cref_f: float = 0.7e-12             # largest capacitance on CREF
     decap_f: float = 2e-12              # cmim on VB
     sink_a: float = 20e-6               # VB sink

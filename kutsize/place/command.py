@@ -105,8 +105,10 @@ def run(args):
     print(pattern.table_map(table))
 
     # ground rise of every cell at full scale
-    sheet = irdrop.sheet_resistance(Kit("ihp-sg13g2"))
-    drop = irdrop.report(table, unit["segments"], unit["current"], unit["drop"] + thermal_voltage(), sheet)
+    kit = Kit("ihp-sg13g2")
+    drop = irdrop.report(table, unit["segments"], unit["length"], unit["current"],
+                         unit["drop"] + thermal_voltage(), irdrop.sheet_resistance(kit),
+                         irdrop.cut_resistance(kit))
     print()
     print(irdrop.lines(drop))
     fitfile_write(args.drop, drop)
@@ -119,12 +121,21 @@ def run(args):
 
 
 def add_arguments(parser):
-    parser.add_argument("--cells", default="7u+3b")
-    parser.add_argument("--pattern", default="cc2d")
-    parser.add_argument("--dummies", type=int, default=1)
-    parser.add_argument("--out", default="build/dac6.gds")
-    parser.add_argument("--report", default=str(REPORT))
-    parser.add_argument("--table", default=str(TABLE))
-    parser.add_argument("--drop", default=str(DROP))
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--schematics", default="build/cells")
+    parser.add_argument("--cells", default="7u+3b",
+                        help="unary and binary cells, Nu+Mb; dac6 takes 7u+3b only (default %(default)s)")
+    parser.add_argument("--pattern", default="cc2d",
+                        help="unit placement pattern, cc2d or rows (default %(default)s)")
+    parser.add_argument("--dummies", type=int, default=1,
+                        help="rings of dummy tiles; dac6 takes 1 only (default %(default)s)")
+    parser.add_argument("--out", default="build/dac6.gds",
+                        help="GDS of dac6_array (default %(default)s)")
+    parser.add_argument("--report", default=str(REPORT),
+                        help="unit report of kutsize cell to draw from (default %(default)s)")
+    parser.add_argument("--table", default=str(TABLE),
+                        help="placement table written, JSON (default %(default)s)")
+    parser.add_argument("--drop", default=str(DROP),
+                        help="ground IR-drop report written, JSON (default %(default)s)")
+    parser.add_argument("--gds", default="build/gds",
+                        help="folder for the GDS of every cell (default %(default)s)")
+    parser.add_argument("--schematics", default="build/cells",
+                        help="folder for the SPICE schematic of every cell (default %(default)s)")

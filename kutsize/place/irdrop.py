@@ -15,18 +15,36 @@ from kutsize.place.table import COLUMNS, DUMMY, ROWS, UNITS
 
 BUDGET_LSB = 0.05       # a cell's rise against the array mean
 
+# the chain's last head, from the kit's rppd PCell at w = 0.5 um
+HEAD_PAD   = tile.SEGMENT_W - 0.04     # Metal1 across the segment
+CONTACT_X  = 0.28                      # poly contact's centre beyond the body
+
 
 class DropError(Exception):
     pass
 
 
-def sheet_resistance(kit):
-    """Metal1 ohm per square, from Magic's extraction table of the kit."""
+def table_value(kit, pattern, what):
+    """The first value of a line of Magic's extraction table of the kit, mohm turned to ohm.
+
+    The first match is the table's default variant, the one that signoff's
+    extraction reads.
+    """
     path = kit.magic_extract
-    match = re.search(r"^\s*resist\s+\(allm1\)/metal1\s+([\d.]+)\s*$", path.read_text(errors="replace"), re.M)
+    match = re.search(rf"^\s*{pattern}\s+([\d.]+)\s*$", path.read_text(errors="replace"), re.M)
     if match is None:
-        raise DropError(f"no Metal1 resistance in {path}")
+        raise DropError(f"no {what} in {path}")
     return float(match.group(1)) / 1000
+
+
+def sheet_resistance(kit):
+    """Metal1 ohm per square."""
+    return table_value(kit, r"resist\s+\(allm1\)/metal1", "Metal1 resistance")
+
+
+def cut_resistance(kit, kind="pc"):
+    """Ohm of one contact cut, poly (pc) or diffusion (alldiffcont)."""
+    return table_value(kit, rf"contact\s+{kind}", f"{kind} contact resistance")
 
 
 # ============================================================================
@@ -69,11 +87,29 @@ def entry_y(segments):
     return tile.SEGMENT_Y + 0.2 + segments * tile.SEGMENT_PITCH + tile.SEGMENT_W / 2
 
 
-def network(table, segments, sheet):
-    """Edges of the Metal1 network, its node count, each active tile's entry node and the reference."""
+def chain_end(width, segments, length):
+    """x in the tile of the strap that the chain ends on, and of the end's poly contact."""
+    if segments % 2 == 0:
+        return width - sum(tile.STRAP) / 2, (width + length) / 2 + CONTACT_X
+    return sum(tile.STRAP) / 2, (width - length) / 2 - CONTACT_X
+
+
+def bar_resistance(width, segments, length, sheet):
+    """Ohm of the head's Metal1 from the chain end's poly contact to the middle of its strap."""
+    strap_x, contact_x = chain_end(width, segments, length)
+    return sheet * abs(strap_x - contact_x) / HEAD_PAD
+
+
+def network(table, segments, length, sheet):
+    """Edges of the Metal1 network, its node count, each active tile's contact node and the reference.
+
+    Each chain end joins its strap through the head's Metal1 bar, from the
+    poly contact to the strap's middle.
+    """
     layout = wires(table)
     width, height = table.pitch
     x0, y0 = table.origin
+    strap_x, contact_x = chain_end(width, segments, length)
     points = [set() for _ in layout]
     for i, first in enumerate(layout):
         for j, second in enumerate(layout):
@@ -92,11 +128,11 @@ def network(table, segments, sheet):
     for position in table.positions:
         if position.cell == DUMMY:
             continue
-        x = x0 + (position.column + 1) * width - sum(tile.STRAP) / 2
+        x = x0 + position.column * width + strap_x
         y = y0 + position.row * height + entry_y(segments)
         index = next(k for k, wire in enumerate(layout) if wire.vertical and abs(wire.at - x) < 1e-6)
         points[index].add(y)
-        entries[position.key] = (index, y)
+        entries[position.key] = (index, y, x0 + position.column * width + contact_x)
 
     nodes = {}
 
@@ -112,9 +148,14 @@ def network(table, segments, sheet):
             if high - low > 1e-9:
                 edges.append((node(index, low), node(index, high), sheet * (high - low) / wire.width))
     reference = node(0, middle)
-    entry_nodes = {key: node(index, y) for key, (index, y) in entries.items()}
 
-    return edges, len(nodes), entry_nodes, reference
+    contacts = {}
+    bar = bar_resistance(width, segments, length, sheet)
+    for key, (index, y, x) in entries.items():
+        contacts[key] = nodes.setdefault((round(x, 6), round(y, 6)), len(nodes))
+        edges.append((node(index, y), contacts[key], bar))
+
+    return edges, len(nodes), contacts, reference
 
 
 def conductance(edges, count):
@@ -128,9 +169,9 @@ def conductance(edges, count):
     return matrix
 
 
-def rises(table, segments, current, sheet):
-    """Ground rise at every active tile's resistor bottom, in V, by position key."""
-    edges, count, entries, reference = network(table, segments, sheet)
+def rises(table, segments, length, current, sheet):
+    """Metal1 rise at every active tile's chain-end contact, in V, by position key."""
+    edges, count, entries, reference = network(table, segments, length, sheet)
     matrix = conductance(edges, count)
     injection = np.zeros(matrix.shape[0])
     for key, index in entries.items():
@@ -149,42 +190,47 @@ def rises(table, segments, current, sheet):
 # Report
 # ============================================================================
 
-def report(table, segments, current, swing, sheet):
-    tiles, resistors = rises(table, segments, current, sheet)
-    found = summarize(table, tiles, swing)
-    found.update(resistors=resistors, sheet_ohm=sheet, current_a=current)
+def report(table, segments, length, current, swing, sheet, contact):
+    tiles, resistors = rises(table, segments, length, current, sheet)
+    found = summarize(table, tiles, swing, current * contact)
+    found.update(resistors=resistors, sheet_ohm=sheet, contact_ohm=contact, current_a=current)
     return found
 
 
-def summarize(table, tiles, swing):
+def summarize(table, tiles, swing, contact_v=0.0):
     """Each cell's mean rise, its difference from the array mean, and that in LSB.
 
-    A unit's current moves by the rise over swing = I R + VT, so a cell of n
-    units moves by n times that relative change, in LSB.
+    tiles holds the Metal1 rise at each chain end, and the rise at the
+    resistor bottom adds contact_v, the drop across the poly contact, which is
+    the same in every tile. A unit's current moves by the rise over
+    swing = I R + VT, so a cell of n units moves by n times that relative
+    change, in LSB.
     """
     weighted = [table.cell_positions(cell) for cell in UNITS if cell != "CREF"]
     mean = float(np.mean([tiles[p.key] for group in weighted for p in group]))
     cells = {}
     for cell, units in UNITS.items():
         values = [tiles[p.key] for p in table.cell_positions(cell)]
-        rise = float(np.mean(values))
-        lsb = units * (rise - mean) / swing
-        cells[cell] = {"rise_v": rise, "difference_v": rise - mean, "difference_lsb": lsb,
-                       "passes": cell == "CREF" or abs(lsb) <= BUDGET_LSB}
-    return {"mean_v": mean, "largest_v": max(tiles.values()), "swing_v": swing,
-            "budget_lsb": BUDGET_LSB, "cells": cells, "tiles": tiles}
+        metal = float(np.mean(values))
+        lsb = units * (metal - mean) / swing
+        cells[cell] = {"rise_v": metal + contact_v, "metal_v": metal, "difference_v": metal - mean,
+                       "difference_lsb": lsb, "passes": cell == "CREF" or abs(lsb) <= BUDGET_LSB}
+    return {"mean_v": mean + contact_v, "largest_v": max(tiles.values()) + contact_v, "contact_v": contact_v,
+            "swing_v": swing, "budget_lsb": BUDGET_LSB, "cells": cells, "tiles": tiles}
 
 
 def lines(found):
     """The printed table of the report, a row per cell."""
     text = [f"Ground rise at full scale, {found['current_a'] * 1e6:.2f} uA a unit, Metal1 at "
-            f"{found['sheet_ohm'] * 1e3:.0f} mohm/sq, VSS pin at the ring's bottom middle",
-            f"  {'Cell':5s} {'Rise':>9s} {'Off mean':>10s} {'Off mean':>11s}",
-            f"  {'':5s} {'mV':>9s} {'mV':>10s} {'LSB':>11s}"]
+            f"{found['sheet_ohm'] * 1e3:.0f} mohm/sq, poly contact {found['contact_ohm']:.1f} ohm, "
+            f"VSS pin at the ring's bottom middle",
+            f"  {'Cell':5s} {'Metal1':>9s} {'Resistor':>9s} {'Off mean':>10s} {'Off mean':>11s}",
+            f"  {'':5s} {'mV':>9s} {'mV':>9s} {'mV':>10s} {'LSB':>11s}"]
     for cell, entry in found["cells"].items():
         mark = "" if entry["passes"] else "  over budget"
-        text.append(f"  {cell:5s} {entry['rise_v'] * 1e3:9.3f} {entry['difference_v'] * 1e3:+10.4f} "
-                    f"{entry['difference_lsb']:+11.5f}{mark}")
-    text.append(f"  array mean {found['mean_v'] * 1e3:.3f} mV, largest tile {found['largest_v'] * 1e3:.3f} mV, "
+        text.append(f"  {cell:5s} {entry['metal_v'] * 1e3:9.3f} {entry['rise_v'] * 1e3:9.3f} "
+                    f"{entry['difference_v'] * 1e3:+10.4f} {entry['difference_lsb']:+11.5f}{mark}")
+    text.append(f"  array mean {found['mean_v'] * 1e3:.3f} mV, largest tile {found['largest_v'] * 1e3:.3f} mV "
+                f"at the resistor bottom, {found['contact_v'] * 1e3:.3f} mV of it across the contact, "
                 f"budget {found['budget_lsb']} LSB a cell against the mean, {found['resistors']} resistors")
     return "\n".join(text)

@@ -60,7 +60,7 @@ The unit's collector current at a forced base of 1.1 V and a collector of 1.5 V,
 
 The test allows 1% between simulation and hand calculation, so the missing npn13G2 (1.8% less current, because the degeneration holds the unit) and the doubled resistor both fail against the nominal hand value.
 
-The VDS - VDSsat margins of dac6_switch at full current are measured by tests/test_switch_margin.py on benches/cell/switch_margin.sp, which holds the bias chain of the plan. IREF of 20 uA flows into the reference cascode's drain CREF, which drives a source follower onto VB, and the reference dac6_unit sits under its own cascode. A cascode replica with its source held 0.25 V above VB sets VCAS. Every cell carries its own dac6_unit tiles at full scale, with the on switch's drain at AVDD - 0.315 V. The follower (20 um x 0.45 um), the 20 uA sink on VB and the ideal 0.25 V lift of the replica stand in for the bias block, which is not drawn yet. VDSsat is the PSP103 model's own vdss at the bias. The margins are the same for every N and for either switch on, and they are given in the table below, from `python3 -m pytest -s tests/test_switch_margin.py` at commit 88684fa.
+The VDS - VDSsat margins of dac6_switch at full current are measured by tests/test_switch_margin.py on benches/cell/switch_margin.sp, which holds the DAC's whole bias chain. IREF of 20 uA flows into the reference cascode's drain CREF, which drives a source follower onto VB, and the reference dac6_unit sits under its own cascode. A cascode replica with its source held 0.25 V above VB sets VCAS. Every cell carries its own dac6_unit tiles at full scale, with the on switch's drain at AVDD - 0.315 V. The follower (20 um x 0.45 um), the 20 uA sink on VB and the ideal 0.25 V lift of the replica stand in for the bias block, which is not drawn yet. VDSsat is the PSP103 model's own vdss at the bias. The margins are the same for every N and for either switch on, and they are given in the table below, from `python3 -m pytest -s tests/test_switch_margin.py` at commit 88684fa.
 
 | Corner | VB | AVDD - VCAS | Cascode VDS - VDSsat | Cascode VDSsat | Switch VDS - VDSsat |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ The required sigma(I)/I of a unit follows from a Monte Carlo of 20,000 arrays wi
 
 | Requirement at 95% yield | sigma(I)/I |
 |---|---|
-| closed form of the plan, INL 0.5 LSB | 3.19% |
+| closed form 0.5 LSB / (z sqrt(2^N)), z = 1.96, INL 0.5 LSB | 3.19% |
 | Monte Carlo, INL 0.5 LSB | 4.71% |
 | Monte Carlo, INL 0.5 LSB and DNL 0.3 LSB (used) | 2.95% |
 
@@ -73,7 +73,7 @@ The off switch of each cell is checked with the offset expression of section "In
 
 ## 6. Corners and crossings
 
-`kutsize cell` runs benches/cell/switch_margin.sp with the chosen unit at the four corners of the specification and at the six crossings that the pin ranges allow, all taken from one table in kutsize/kit.py. The bench holds the bias chain of the plan (IREF into the reference cascode, the follower onto VB, the cascode replica for VCAS) with every cell at full scale on its own units. The crossings are listed in the table below.
+`kutsize cell` runs benches/cell/switch_margin.sp with the chosen unit at the four corners of the specification and at the six crossings that the pin ranges allow, all taken from one table in kutsize/kit.py. The bench holds the DAC's bias chain (IREF into the reference cascode, the follower onto VB, the cascode replica for VCAS) with every cell at full scale on its own units. The crossings are listed in the table below.
 
 | Crossing | MOS | HBT, RES, CAP | AVDD | Temperature |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ The emitter degeneration divides the base-emitter terms by 1 + gm R, so one npn1
 
 ## 9. Wake-up
 
-The wake-up time after PD falls is predicted from the relations of the plan: a pre-charge pulse of 40 ns, then the loop settling from the replica's 20 mV error to the VB error that moves the output by 0.5 LSB, with a time constant C_CREF / Gm and Gm = 1 / (R + VT / I), and then the output pole of 0.3 ns for ln(126) time constants. R and VT are those of the corner. The bias block is not drawn yet, so its values are assumed as given in the table below, and the report says so.
+The wake-up time after PD falls is predicted in three steps: a pre-charge pulse of 40 ns, then the loop settling from the replica's 20 mV error to the VB error that moves the output by 0.5 LSB, with a time constant C_CREF / Gm and Gm = 1 / (R + VT / I), and then the output pole of 0.3 ns for ln(126) time constants. R and VT are those of the corner. The bias block is not drawn yet, so its values are assumed as given in the table below, and the report says so.
 
 | Assumed value | |
 |---|---|
@@ -125,4 +125,4 @@ The wake-up time after PD falls is predicted from the relations of the plan: a p
 | pre-charge error of the replica | 20 mV |
 | pre-charge drive | 200 uA |
 
-The predicted wake-up time is 66.5 ns to 69.3 ns over the corners and crossings, 69.3 ns at slow, against the 200 ns row. Pre-charge needs 19 ns to 27 ns of its 40 ns pulse. With the assumed 20 uA sink the VB pole lies only 2.6 to 3.6 times above the loop's crossover at typ, slow and hot, against the four times that the plan asks, and the sink must give 31.8 uA at hot to reach it. The prediction is to be compared with the wake bench once the bias block exists.
+The predicted wake-up time is 66.5 ns to 69.3 ns over the corners and crossings, 69.3 ns at slow, against the 200 ns row. Pre-charge needs 19 ns to 27 ns of its 40 ns pulse. With the assumed 20 uA sink the VB pole lies only 2.6 to 3.6 times above the loop's crossover at typ, slow and hot, where it must lie at least four times above for the loop to stay well damped, and the sink must give 31.8 uA at hot to reach it. The prediction is to be compared with the wake bench once the bias block exists.
