@@ -73,25 +73,58 @@ Two planted faults of signoff/dac6.toml draw the array again in a patched copy a
 
 ## 6. Ground IR drop
 
-`kutsize place` computes the ground rise at every active tile's resistor bottom at full scale from the drawn Metal1: the row rails, the side straps, their bridges and the guard ring, as one resistor network at the kit's 110 mohm/sq, with each unit's emitter current of 20.03 uA entering its right strap where the chain ends, and the VSS pin at the middle of the ring's bottom side as the reference. A cell's current moves by its rise over I R + VT (0.426 V), so a cell of n units moves by n times its rise against the array mean, divided by 0.426 V, in LSB. The budget is 0.05 LSB a cell against the mean, 2.7 mV for a unary cell. The report of `make layout` at commit 61287f3 is given in the table below (build/reports/dac6_irdrop.json).
+`kutsize place` computes the ground rise at every active tile's resistor bottom at full scale from the drawn Metal1: the row rails, the side straps, their bridges and the guard ring, as one resistor network at the kit's 110 mohm/sq, with each unit's emitter current of 20.03 uA entering at the poly contact where its chain ends, and the VSS pin at the middle of the ring's bottom side as the reference. The chain's last head reaches its strap on a Metal1 bar 0.46 um wide, 0.87 ohm from the contact to the strap's middle. The contact itself is one poly contact of 0.16 um x 0.36 um at 15 ohm (contact pc 15000 mohm in Magic's extraction table of the kit), 0.300 mV at 20.03 uA, the same in every tile. The kit's rppd model carries 9 ohm of each head's contact in its end resistance (rqrc) unless postsim is set, and the extracted netlists set it, so the rise at the resistor bottom is the one that an extracted netlist sees. The rc extraction of a whole `signoff run` holds one resistor of 15.87 ohm at each chain end, the contact and the bar together (read from that run's netlist, which no test reads). A cell's current moves by its rise over I R + VT (0.426 V), so a cell of n units moves by n times its rise against the array mean, divided by 0.426 V, in LSB. The budget is 0.05 LSB a cell against the mean, 2.7 mV for a unary cell. The report of `make layout` at commit 29ae9b3 is given in the table below (build/reports/dac6_irdrop.json).
 
-| Cell | Rise | Against the mean | In LSB |
+| Cell | Metal1 at the contact | Resistor bottom | Against the mean | In LSB |
+|---|---|---|---|---|
+| C0 | 3.433 mV | 3.734 mV | +0.005 mV | +0.00001 |
+| C1 | 3.494 mV | 3.795 mV | +0.066 mV | +0.00031 |
+| C2 | 3.356 mV | 3.656 mV | -0.073 mV | -0.00069 |
+| C3 | 3.463 mV | 3.763 mV | +0.034 mV | +0.00064 |
+| C4 | 3.390 mV | 3.690 mV | -0.039 mV | -0.00073 |
+| C5 | 3.475 mV | 3.776 mV | +0.047 mV | +0.00088 |
+| C6 | 3.370 mV | 3.670 mV | -0.059 mV | -0.00111 |
+| C7 | 3.437 mV | 3.737 mV | +0.008 mV | +0.00015 |
+| C8 | 3.430 mV | 3.730 mV | +0.001 mV | +0.00002 |
+| C9 | 3.457 mV | 3.757 mV | +0.028 mV | +0.00053 |
+| CREF | 3.572 mV | 3.872 mV | +0.143 mV | +0.00034 |
+
+Every cell holds the budget by a factor of 45 or more, because cc2d gives every cell the same spread of distances from the pin. tests/test_irdrop.py solves the same network again in ngspice and finds every modelled wire in the drawn Metal1.
+
+A second check does not use the report's network. `python3 -m kutsize.place.raster` reads the Metal1 of build/gds/dac6_array.gds, keeps the polygons that touch the VSS pin shape, and solves them as a sheet on a grid through every drawn edge with no step above 0.25 um, so each cell lies wholly in or out of the metal. Each unit's current enters over the contact of the one rppd segment in its tile that has exactly one head on VSS, and the cells of the pin shape are held at 0 V. The grid of commit 29ae9b3 has 1174 x 611 cells, 76,776 of them in the metal. Its Metal1 rise is given against the report's in the table below. Every cell lies 3.46% to 3.56% under the report, and the check fails beyond 10% (tests/test_raster.py). A grid of 0.1 um moves every figure by about 1% more.
+
+| Cell | Raster | Report | Apart |
 |---|---|---|---|
-| C0 | 3.416 mV | +0.005 mV | +0.00001 |
-| C1 | 3.477 mV | +0.066 mV | +0.00031 |
-| C2 | 3.338 mV | -0.073 mV | -0.00069 |
-| C3 | 3.445 mV | +0.034 mV | +0.00064 |
-| C4 | 3.373 mV | -0.039 mV | -0.00073 |
-| C5 | 3.458 mV | +0.047 mV | +0.00088 |
-| C6 | 3.352 mV | -0.059 mV | -0.00111 |
-| C7 | 3.419 mV | +0.008 mV | +0.00015 |
-| C8 | 3.412 mV | +0.001 mV | +0.00002 |
-| C9 | 3.440 mV | +0.028 mV | +0.00053 |
-| CREF | 3.554 mV | +0.143 mV | +0.00034 |
+| C0 | 3.312 mV | 3.433 mV | -3.54% |
+| C1 | 3.371 mV | 3.494 mV | -3.52% |
+| C2 | 3.236 mV | 3.356 mV | -3.55% |
+| C3 | 3.343 mV | 3.463 mV | -3.46% |
+| C4 | 3.270 mV | 3.390 mV | -3.54% |
+| C5 | 3.355 mV | 3.475 mV | -3.46% |
+| C6 | 3.250 mV | 3.370 mV | -3.56% |
+| C7 | 3.317 mV | 3.437 mV | -3.49% |
+| C8 | 3.309 mV | 3.430 mV | -3.52% |
+| C9 | 3.338 mV | 3.457 mV | -3.46% |
+| CREF | 3.447 mV | 3.572 mV | -3.48% |
 
-Every cell holds the budget by a factor of 45 or more, because cc2d gives every cell the same spread of distances from the pin. tests/test_irdrop.py solves the same network again in ngspice and finds every modelled wire in the drawn Metal1. The comparison with an operating point of the rc-extracted array fails: the extraction gives 1.0 mV to 1.1 mV where the report gives 3.3 mV to 3.5 mV. The extraction keeps 17.8 ohm at C0's own resistor terminal (4.7 ohm in the model) but only 0.9 ohm from there to the neighbouring CREF tile (3.0 ohm in the model). Twenty straps of 0.3 um over the 62 um from the centre to the ring cannot give less than 1.14 ohm even with perfect spreading, so the extraction merges most of the grid. The case is listed in signoff/pending (kutsize:miss:irdrop_crosscheck, kutsize:crosscheck:ir_drop).
+An operating point of the rc-extracted array gives far less: 0.99 mV to 1.14 mV at the resistor bottoms, against 3.64 mV to 3.86 mV in the report at the same current. The cause is Magic's extraction table of the kit. Its default variant, which signoff's extraction reads, gives resistance classes to the wells, hvndiffres, the seven metals and the nres, pres and xres resistor bodies, and none to p+ diffusion. The lines for it are commented out:
 
-The array's own rows judge the same extracted netlist at every corner. benches/array_dc.sp feeds the eleven collectors 1.28 mA from one node that VB follows 0.25 V lower, so one operating point finds the full-scale VB, and benches/array_post.py builds the 64 codes from the ten cell currents against the endpoint line. The figures of the whole `signoff run` at commit 61287f3 are given in the table below. They stay small because cc2d balances the ground rise, and the extraction's merged grid makes them smaller still (section 6).
+```
+variants (),(lvs)
+ resist (pwell,digisub)/well  3000000
+ #resist ndiffres/active        67000
+ #resist pdiffres/active        79000
+ resist hvndiffres/active      67000
+ #resist hvpdiffres/active      79000
+ resist (allm1)/metal1           110
+ ...
+ contact alldiffcont   17000
+ contact pc            15000
+```
+
+The .ext file of the array lists the classes 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000 mohm/sq and no other. The p+ tap diffusion therefore extracts with no resistance. The guard ring is one Activ loop under 2,486 contacts, so it becomes a near-ideal conductor around the array, and every tile's tap strip, 27.6 um of Activ under 81 contacts, bypasses its row rail. The raster solve with the tap diffusion (Activ under the Substrate marker) added at 0 ohm/sq and joined to the Metal1 by 17 ohm a contact gives 0.95 mV to 1.11 mV with the contact's 0.300 mV added, within 3.8% of the extraction at every cell (tests/test_irdrop.py). The same solve with the tap at 1 ohm/sq lowers the Metal1 rise by 3.8%, at 7 ohm/sq by 0.6%, and at the table's commented 79 ohm/sq by 0.05%, so a silicided tap of a few ohm per square changes the drawn Metal1's figure by a few percent at most. The comparison of the report with the extraction stays listed in signoff/pending (kutsize:miss:irdrop_crosscheck, kutsize:crosscheck:ir_drop).
+
+The array's own rows judge the same extracted netlist at every corner. benches/array_dc.sp feeds the eleven collectors 1.28 mA from one node that VB follows 0.25 V lower, so one operating point finds the full-scale VB, and benches/array_post.py builds the 64 codes from the ten cell currents against the endpoint line. The figures of the whole `signoff run` at commit 61287f3 are given in the table below. They stay small because cc2d balances the ground rise, and the extraction's ideal tap diffusion makes them smaller still (section 6).
 
 | Corner | VB | INL | DNL |
 |---|---|---|---|
@@ -115,4 +148,4 @@ The ports are listed in the table below.
 | VB | Metal5 | the array's VB bus |
 | VSS | Metal1 | middle of the array ring's bottom side |
 
-dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at commit 61287f3. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in the tests. Their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
+dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at commit 61287f3. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in `make layout`, which prints the smallest margin of each rule per cell, writes build/reports/rules.json and fails on a negative margin. At commit 29ae9b3 their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
