@@ -226,10 +226,12 @@ def test_taps_without_resistance_reproduce_the_extraction(kit, extracted_rises, 
     raster_rises, _, _, _ = raster.run(ROOT / "build" / "gds" / "dac6_array.gds",
                                        ROOT / "build" / "reports" / "dac6_placement.json", report, sheet,
                                        taps_sheet=0.0, kit=kit)
+    # the raster feeds the report's unit current, so its rise is scaled to the extraction's
+    scale = current / raster.reported_metal(report)[1]
     contact = current * irdrop.cut_resistance(kit)
     worst = 0.0
     for cell, value in simulated.items():
-        predicted = raster_rises[cell] * current / raster.reported_metal(report)[1] + contact
+        predicted = raster_rises[cell] * scale + contact
         print(f"\n{cell}: taps at 0 ohm/sq {predicted * 1e3:.3f} mV, extracted {value * 1e3:.3f} mV")
         worst = max(worst, abs(predicted - value) / value)
     print(f"worst {worst * 100:.1f}% apart")

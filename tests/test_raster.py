@@ -10,7 +10,7 @@ import pytest
 
 from kutsize.layout.draw import LAYERS, PIN, TEXT
 from kutsize.place import raster
-from kutsize.place.table import UNITS
+from kutsize.place.table import UNITS, Table
 
 from conftest import passes_or_listed
 
@@ -108,6 +108,13 @@ def test_two_unequal_cells_in_either_order(order):
     assert not verdict
 
 
+def test_a_raster_rise_that_is_not_a_number_fails():
+    raster_rises = rises(3e-3)
+    raster_rises["C4"] = float("nan")
+    with pytest.raises(raster.RasterError, match="C4 has a raster rise of nan"):
+        raster.compare(raster_rises, rises(3e-3))
+
+
 def test_a_cell_missing_from_the_raster_fails():
     raster_rises = rises(3e-3)
     del raster_rises["C7"]
@@ -133,6 +140,16 @@ def test_layout_without_metal1_fails(tmp_path):
     layout.write(str(path))
     with pytest.raises(raster.RasterError, match="layer Metal1"):
         raster.run(path, TABLE, REPORT, SHEET)
+
+
+def test_layout_without_contacts_fails():
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("dac6_array")
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(box(0, 0, 10, 10))
+    vss = raster.region(layout, top, "Metal1")
+    with pytest.raises(raster.RasterError, match="layer Cont"):
+        raster.chain_ends(layout, top, vss, Table(pitch=(28.0, 13.7)))
 
 
 def test_layout_without_a_vss_pin_fails():

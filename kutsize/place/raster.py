@@ -32,14 +32,18 @@ class RasterError(Exception):
 # Drawn shapes
 # ============================================================================
 
-def region(layout, top, name, purpose=None):
-    """Every shape of one layer under the top cell, merged; a missing layer fails."""
+def layer_of(layout, name):
+    """Index of a drawn layer; a missing layer fails."""
     number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype if purpose is None else purpose)
+    index = layout.find_layer(number, datatype)
     if index is None:
-        raise RasterError(f"layer {name} ({number}/{datatype if purpose is None else purpose}) "
-                          f"is not in the layout")
-    found = db.Region(top.begin_shapes_rec(index)).merged()
+        raise RasterError(f"layer {name} ({number}/{datatype}) is not in the layout")
+    return index
+
+
+def region(layout, top, name):
+    """Every shape of one layer under the top cell, merged; a missing or empty layer fails."""
+    found = db.Region(top.begin_shapes_rec(layer_of(layout, name))).merged()
     if found.is_empty():
         raise RasterError(f"layer {name} has no shapes under {top.name}")
     return found
@@ -83,7 +87,7 @@ def chain_ends(layout, top, vss, table):
     leads on along the chain, so the end is the one segment with exactly one
     head on VSS.
     """
-    metal, contact = layout.find_layer(*LAYERS["Metal1"]), layout.find_layer(*LAYERS["Cont"])
+    metal, contact = layer_of(layout, "Metal1"), layer_of(layout, "Cont")
     width, height = table.pitch
     x0, y0 = table.origin
     cells = {p.key: p.cell for p in table.positions}
@@ -299,6 +303,8 @@ def compare(raster, report, tolerance=TOLERANCE):
             raise RasterError(f"cell {cell} has no raster figure")
         if not reported > 0:
             raise RasterError(f"cell {cell} has a reported rise of {reported}")
+        if not np.isfinite(raster[cell]):
+            raise RasterError(f"cell {cell} has a raster rise of {raster[cell]}")
         differences[cell] = (raster[cell] - reported) / reported
     worst = max(differences, key=lambda cell: abs(differences[cell]))
     return differences, worst, abs(differences[worst]) <= tolerance
@@ -322,8 +328,7 @@ def reported_metal(path):
 def taps_of(layout, top, vss, sheet, cut):
     """The tap diffusion under the VSS Metal1 (Activ with the Substrate marker) and its contacts."""
     shapes = region(layout, top, "Activ") & region(layout, top, "Substrate")
-    number, datatype = LAYERS["Cont"]
-    cuts = db.Region(top.begin_shapes_rec(layout.find_layer(number, datatype)))
+    cuts = db.Region(top.begin_shapes_rec(layer_of(layout, "Cont")))
     contacts = [polygon.bbox() for polygon in (cuts & shapes & vss).each()]
     return Taps(shapes, contacts, sheet, cut)
 
