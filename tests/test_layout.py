@@ -2,6 +2,10 @@
 # test_layout.py        outlines and ports of the drawn cells
 # ----------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -87,3 +91,13 @@ def test_switch_ports_are_labelled_on_their_metal(drawing, units):
 def test_switch_outline_holds_every_shape(drawing):
     cell = draw_switch(drawing, 4, name="switch_outline")
     assert cell.dbbox() == outline(drawing, cell)
+
+
+def test_pcells_load_beside_another_drawing(tmp_path):
+    # a folder under the kit's fixed file name stands for another drawing's
+    # file, which a shared temporary folder would let the two loads fight over
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    result = subprocess.run([sys.executable, "-c", "from kutsize.layout.draw import Drawing; Drawing()"],
+                            env=os.environ | {"TMPDIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["bondpad_code_pre.py"]

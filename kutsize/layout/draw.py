@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -56,7 +58,18 @@ def load_pcells(kit):
     for path in (base, base / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
+
+    # The kit's library writes each preprocessed module under a fixed name in the
+    # temporary folder and deletes it after import, so two drawings started
+    # together (signoff builds its faults in parallel) delete each other's file.
+    # Each import gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="kutsize-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise RuntimeError("the kit's PCell library SG13_dev did not load")
