@@ -154,7 +154,7 @@ VCAS moves 3.8 mV and the reference's VCE 3.3 mV for each 1% of the ratio. The t
 The open items of the bias are listed below. Each stands in signoff/pending or is named here with its reason.
 
 - kutsize cell's wake-up prediction from the drawn bias gives 70.3 ns at slow, and the bench gives 91.4 ns, 1.30 times as long against the 25% that tests/test_bias_loop.py allows. It stands as kutsize:miss:wake_prediction. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
-- The wake-up on the extracted cells, 48 ns to 91 ns, is two to three times that of the schematic (24 ns to 71 ns), so the datasheet's 100 ns row (wakeup_datasheet) is not added yet, since the plan asks for every corner under 80 ns first. The pulse is sized on the schematic; a longer pulse, or a replica whose level matches the reference's within 0.5 LSB, would let the loop settle inside it.
+- The wake-up on the extracted cells, 48 ns to 91 ns, is two to three times that of the schematic (24 ns to 71 ns), so the datasheet's 100 ns row (wakeup_datasheet) is not added yet. That row is added only once the wake-up bench gives under 80 ns at every corner. The pulse is sized on the schematic; a longer pulse, or a replica whose level matches the reference's within 0.5 LSB, would let the loop settle inside it.
 - The run without the pre-charge transistor stopped at slow with a time step too small in a replica npn13G2 at the pulse's end, and the same stop was seen once at fast on an earlier draft of the layout. The bench with the pre-charge ran at every corner on this tree.
 - Newton's method does not converge on the extracted core under its bias with VCAS free, so the bench holds VCAS at DC with a 1 GH inductor at the value the wake-up run settled to. The held current is printed and stays under 1 nA.
 - The pulse's mirrors (XMN2, XMP0b, XMP3, XMN3) draw 80 uA while the bias is active, of the bias's 280 uA, so that PG2 and NB2 are ready when the pulse starts.

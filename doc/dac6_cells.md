@@ -22,7 +22,7 @@ dac6_dummy is the ring tile of the array. It has the same outline and devices as
 
 ## 3. Cascode and switch cell dac6_switch_N
 
-dac6_switch_N is the cascode and switch pair of a cell of N units (N = 1, 2, 4, 8), with N x 20 uA at full current. Every device is an sg13_hv_nmos with L = 0.45 um and 4 um fingers, so the cells differ only in finger count. The cascode has 16 um of width per unit and a VDSsat of 0.175 V at the slow corner. With 8 um per unit it reaches 0.199 V there, 1 mV under the 0.2 V that the design review asks for (the margin bench of section 3 run once with every cascode and its replica halved, at commit fbc1dee). The switches have 8 um per unit.
+dac6_switch_N is the cascode and switch pair of a cell of N units (N = 1, 2, 4, 8), with N x 20 uA at full current. Every device is an sg13_hv_nmos with L = 0.45 um and 4 um fingers, so the cells differ only in finger count. The cascode has 16 um of width per unit and a VDSsat of 0.175 V at the slow corner. With 8 um per unit it reaches 0.199 V there, 1 mV under the limit of 0.2 V on a cascode's VDSsat at every corner (the margin bench of section 3 run once with every cascode and its replica halved, at commit fbc1dee). The switches have 8 um per unit.
 
 The device sizes of each cell are given in the table below.
 
