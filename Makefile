@@ -40,15 +40,16 @@ prove: install
 # Layout
 # ============================================================================
 
-# the cells that signoff/dac6.toml signs off, each drawn by place into build/gds;
-# build/dac6.gds is a second copy of dac6_array and is not measured again
-CELLS   = $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/dac6.toml", "rb"))["library"]["cells"])')
-LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
+# Every GDS that place draws into build/gds is measured, listed in signoff or
+# not. The glob is left to the shell, because make expands a recipe before its
+# first line runs and would find no layout on a clean build. build/dac6.gds is
+# a second copy of dac6_array and is not measured again.
+LAYOUTS = $(BUILD)/gds/*.gds
 
 layout: cell
-	$(if $(CELLS),,$(error no cells read from signoff/dac6.toml [library]))
 	$(PYTHON) -m kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out $(BUILD)/dac6.gds \
 		--gds $(BUILD)/gds
+	@ls $(LAYOUTS) >/dev/null 2>&1 || { echo "layout: no GDS drawn into $(BUILD)/gds" >&2; exit 1; }
 	$(PYTHON) -m kutsize.rules --table --json $(BUILD)/reports/rules.json $(LAYOUTS)
 
 schematics: layout

@@ -25,6 +25,7 @@ LAYERS = draw.LAYERS | {
 }
 
 LATCHUP_DISTANCE = 20.0     # LU.b
+UNTIED = "N+ Activ and no substrate tie"
 SIDES = 256                 # of the polygon that stands for a circle
 CHUNK = 1_000_000           # point and edge pairs per distance evaluation
 REACH = 2                   # spaces are searched up to this many times the limit
@@ -57,7 +58,7 @@ class RuleError(Exception):
 
 @dataclass(frozen=True)
 class Result:
-    """One rule on one layout; margin is None where the rule does not apply."""
+    """One rule on one layout; margin is None where the rule does not apply or no tie is found."""
     rule: str
     layout: str
     cell: str
@@ -67,15 +68,16 @@ class Result:
     at: tuple | None = None
     layer: str = ""
     at_least: bool = False      # nothing within reach, the margin is a lower bound
+    untied: bool = False        # N+ Activ and no substrate tie, no distance at all
     reason: str = ""
 
     @property
     def applies(self):
-        return self.margin is not None
+        return self.untied or self.margin is not None
 
     @property
     def fails(self):
-        return self.applies and self.margin < 0
+        return self.untied or (self.margin is not None and self.margin < 0)
 
 
 # ============================================================================
@@ -239,8 +241,8 @@ def measure_latchup(layout, top, name):
                       reason="no N+ Activ outside NWell")
     if ties.is_empty():
         first = next(nplus.each()).bbox().center()
-        return Result("LU.b", name, top.name, LATCHUP_DISTANCE, math.inf, -math.inf,
-                      point_of(first.x, first.y, dbu), reason="no substrate tie")
+        return Result("LU.b", name, top.name, LATCHUP_DISTANCE, at=point_of(first.x, first.y, dbu),
+                      untied=True, reason=UNTIED)
 
     distance, (x, y) = farthest(nplus, ties)
     return Result("LU.b", name, top.name, LATCHUP_DISTANCE, distance * dbu,
@@ -309,9 +311,9 @@ def measure(gds_path):
 
 
 def least(results):
-    """The result of smallest margin among those that apply, or None."""
+    """The result of smallest margin among those that apply, an untied one first, or None."""
     applying = [result for result in results if result.applies]
-    return min(applying, key=lambda result: result.margin, default=None)
+    return min(applying, key=lambda result: (not result.untied, result.margin or 0.0), default=None)
 
 
 def describe(result):
@@ -320,8 +322,8 @@ def describe(result):
     if not result.applies:
         return f"not applicable: {result.reason}{where}"
     if result.rule == "LU.b":
-        if math.isinf(result.figure):
-            return f"N+ Activ and no substrate tie, margin -inf{where}"
+        if result.untied:
+            return f"{UNTIED}, no margin{where}"
         return (f"N+ Activ {result.figure:.3f} um from a substrate tie, limit "
                 f"{result.limit:g} um, margin {result.margin:.3f} um{where}")
 
@@ -349,10 +351,11 @@ def names_of(measured):
 def shown(result):
     if result is None or not result.applies:
         return "n/a"
+    if result.untied:
+        return "no tie !"
     if result.at_least:
         return f">={result.margin:.3f}"
-    margin = "-inf" if math.isinf(result.margin) else f"{result.margin:.3f}"
-    return f"{margin} !" if result.fails else margin
+    return f"{result.margin:.3f} !" if result.fails else f"{result.margin:.3f}"
 
 
 def table(measured):
@@ -362,7 +365,7 @@ def table(measured):
     rows.append({rule: least([row[rule] for row in rows]) for rule in RULES})
 
     width = max(len(name) for name in names)
-    text = ["Smallest margin of each rule in um, ! where negative, >= where nothing is within reach",
+    text = ["Smallest margin of each rule in um, ! where failing, >= where nothing is within reach",
             f"  {'Cell':{width}s}" + "".join(f" {rule:>10s}" for rule in RULES)]
     for name, row in zip(names, rows):
         text.append(f"  {name:{width}s}" + "".join(f" {shown(row.get(rule)):>10s}" for rule in RULES))
@@ -404,7 +407,7 @@ def report(measured):
             smallest[rule] = {"cell": name_of[str(worst.layout)]} | entry(worst)
 
     failing = sum(result.fails for _, results in measured for result in results)
-    return {"unit": "um", "negative_margins": failing, "smallest": smallest, "cells": cells}
+    return {"unit": "um", "failures": failing, "smallest": smallest, "cells": cells}
 
 
 # ============================================================================
@@ -459,14 +462,14 @@ def main(argv=None):
             print(f"smallest margin of {rule}: at least {worst.margin:.3f} um, no space under "
                   f"{REACH * worst.limit:g} um in any layout where it applies")
             continue
-        margin = "-inf" if math.isinf(worst.margin) else f"{worst.margin:.3f} um"
+        margin = f"none, {UNTIED}," if worst.untied else f"{worst.margin:.3f} um"
         print(f"smallest margin of {rule}: {margin} in {worst.layout} at "
               f"({worst.at[0]:.3f}, {worst.at[1]:.3f}) um in {worst.cell}")
 
     if args.json:
         path = Path(args.json)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(report(measured), indent=1) + "\n")
+        path.write_text(json.dumps(report(measured), indent=1, allow_nan=False) + "\n")
         print(f"wrote {path}")
 
     failing = [result for result in results if result.fails]
@@ -475,9 +478,9 @@ def main(argv=None):
     elapsed = f"{len(loaded)} layout{'s' if len(loaded) > 1 else ''} in " \
         f"{time.perf_counter() - started:.1f} s"
     if failing:
-        print(f"rules: {len(failing)} negative margin{'s' if len(failing) > 1 else ''}, {elapsed}")
+        print(f"rules: {len(failing)} failing rule{'s' if len(failing) > 1 else ''}, {elapsed}")
         return 1
-    print(f"rules: no negative margin, {elapsed}")
+    print(f"rules: no failing rule, {elapsed}")
     return 0
 
 

@@ -5,13 +5,19 @@
 import json
 import math
 import re
+import subprocess
+import sys
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
+from kutsize import rules
 from kutsize.rules import LAYERS, RULES, RuleError, least, main, measure
+from conftest import CELLS, ROOT
 
 DBU = 0.001
+GARBLED = b"\x00\x06\x00\x02\x02\x58not a stream at all"
 
 
 # ============================================================================
@@ -58,6 +64,15 @@ def write(tmp_path, layout, name="case.gds"):
 
 def measured(tmp_path, layout, rule):
     return {result.rule: result for result in measure(write(tmp_path, layout))}[rule]
+
+
+def refuse(constant):
+    raise ValueError(f"{constant} is not strict JSON")
+
+
+def strict(path):
+    """A report read as a strict reader would, refusing NaN and Infinity."""
+    return json.loads(path.read_text(), parse_constant=refuse)
 
 
 # ============================================================================
@@ -120,9 +135,10 @@ def test_nplus_without_a_tie_fails(tmp_path, pplus):
         tie(layout, 2, 0, 3, 1, contacted=False)
 
     result = measured(tmp_path, layout, "LU.b")
-    assert result.fails
-    assert result.margin == -math.inf
-    assert result.reason == "no substrate tie"
+    assert result.applies and result.fails and result.untied
+    assert result.figure is None and result.margin is None
+    assert result.reason == "N+ Activ and no substrate tie"
+    assert result.at == pytest.approx((0.5, 0.5), abs=DBU)
 
 
 # ============================================================================
@@ -238,7 +254,7 @@ def test_missing_gds_fails(tmp_path, capsys):
 
 def test_garbled_gds_fails(tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
+    garbled.write_bytes(GARBLED)
     assert main([str(garbled)]) == 2
     assert f"GDS {garbled} is not readable" in capsys.readouterr().err
     with pytest.raises(RuleError, match="not readable"):
@@ -286,8 +302,8 @@ def test_report_holds_every_cell_and_rule(tmp_path, capsys):
     assert main(["--table", "--json", str(report)] + [str(path) for path in paths]) == 0
     assert f"wrote {report}" in capsys.readouterr().out
 
-    content = json.loads(report.read_text())
-    assert content["negative_margins"] == 0
+    content = strict(report)
+    assert content["failures"] == 0
     assert set(content["cells"]) == {"alpha", "beta"}
     for name, path in zip(("alpha", "beta"), paths):
         cell = content["cells"][name]
@@ -319,7 +335,7 @@ def test_report_names_layouts_by_path_where_top_cells_repeat(tmp_path, capsys):
     assert main(["--table", "--json", str(report)] + [str(path) for path in paths]) == 0
 
     assert set(table_rows(capsys.readouterr().out)) == {str(path) for path in paths} | {"all cells"}
-    content = json.loads(report.read_text())
+    content = strict(report)
     assert set(content["cells"]) == {str(path) for path in paths}
     assert content["smallest"]["M1.e"]["cell"] == str(paths[0])
 
@@ -337,17 +353,24 @@ def test_violation_fails_and_is_marked(tmp_path, capsys, fault):
                  str(write(tmp_path, bad, "bad.gds"))]) == 1
 
     rule, margin, shown = {"space": ("M1.e", -0.01, "-0.010 !"),
-                           "tie":   ("LU.b", -math.inf, "-inf !")}[fault]
-    rows = table_rows(capsys.readouterr().out)
+                           "tie":   ("LU.b", None, "no tie !")}[fault]
+    printed = capsys.readouterr().out
+    rows = table_rows(printed)
     assert rows["bad"][rule] == shown
     assert rows["all cells"][rule] == shown
     assert "!" not in "".join(rows["good"].values())
+    assert f"FAIL {rule} in {tmp_path / 'bad.gds'}: " in printed
+    assert "um in bad" in printed.split(f"FAIL {rule}")[1]
 
-    content = json.loads(report.read_text())
-    assert content["negative_margins"] == 1
+    content = strict(report)
+    assert content["failures"] == 1
     found = content["cells"]["bad"]["rules"][rule]
-    assert found["fails"]
-    assert found["margin"] == pytest.approx(margin, abs=DBU / 2)
+    assert found["applies"] and found["fails"]
+    if margin is None:
+        assert found["figure"] is None and found["margin"] is None
+        assert found["reason"] == "N+ Activ and no substrate tie"
+    else:
+        assert found["margin"] == pytest.approx(margin, abs=DBU / 2)
     assert not content["cells"]["good"]["rules"][rule]["fails"]
     assert content["smallest"][rule]["cell"] == "bad"
     assert content["smallest"][rule]["fails"]
@@ -368,7 +391,7 @@ def test_smallest_margin_of_each_rule_in_both_orders(tmp_path, capsys, order):
         ("15.000", "11.000", "11.000")
     assert rows["all cells"]["Mn.e"] == "n/a"
 
-    smallest = json.loads(report.read_text())["smallest"]
+    smallest = strict(report)["smallest"]
     assert (smallest["M1.e"]["cell"], smallest["LU.b"]["cell"]) == ("near", "far")
     assert smallest["M1.e"]["margin"] == pytest.approx(0.01, abs=DBU / 2)
     assert smallest["LU.b"]["margin"] == pytest.approx(11.0, abs=DBU)
@@ -379,7 +402,7 @@ def test_bad_gds_fails_and_leaves_no_report(tmp_path, capsys, fault):
     good = write(tmp_path, both_rules("good", 0.23, 5.0), "good.gds")
     bad = tmp_path / f"{fault}.gds"
     if fault == "garbled":
-        bad.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
+        bad.write_bytes(GARBLED)
     report = tmp_path / "rules.json"
     report.write_text("{}\n")
 
@@ -388,3 +411,136 @@ def test_bad_gds_fails_and_leaves_no_report(tmp_path, capsys, fault):
     assert f"GDS {bad} " in captured.err
     assert "Cell" not in captured.out
     assert not report.exists()
+
+
+# ============================================================================
+# Strict report
+# ============================================================================
+
+def test_strict_reader_refuses_infinity(tmp_path):
+    path = tmp_path / "loose.json"
+    path.write_text('{"margin": -Infinity}\n')
+    with pytest.raises(ValueError, match="-Infinity is not strict JSON"):
+        strict(path)
+
+
+def test_untied_cell_writes_null_and_reason(tmp_path, capsys):
+    good = write(tmp_path, both_rules("good", 0.23, 5.0), "good.gds")
+    untied = new_layout("untied")
+    nplus(untied, 0, 0, 1, 1)
+    tie(untied, 2, 0, 3, 1, contacted=False)
+    report = tmp_path / "rules.json"
+    assert main(["--json", str(report), str(good), str(write(tmp_path, untied, "untied.gds"))]) == 1
+
+    printed = capsys.readouterr().out
+    assert f"FAIL LU.b in {tmp_path / 'untied.gds'}: N+ Activ and no substrate tie" in printed
+    assert "rules: 1 failing rule," in printed
+
+    content = strict(report)
+    found = content["cells"]["untied"]["rules"]["LU.b"]
+    assert (found["figure"], found["margin"]) == (None, None)
+    assert found["reason"] == "N+ Activ and no substrate tie"
+    assert found["applies"] and found["fails"]
+    assert found["at"] == pytest.approx([0.5, 0.5], abs=DBU)
+    assert content["smallest"]["LU.b"]["cell"] == "untied"
+    assert content["smallest"]["LU.b"]["margin"] is None
+    assert content["cells"]["good"]["rules"]["LU.b"]["margin"] == pytest.approx(15.0, abs=DBU)
+
+
+def test_untied_cell_is_least_in_both_orders(tmp_path):
+    near = new_layout()
+    tie(near, 0, 0, 1, 1)
+    nplus(near, 20.6, 0, 20.9, 0.3)
+    untied = new_layout()
+    nplus(untied, 0, 0, 1, 1)
+    found = [next(result for result in measure(write(tmp_path, layout, f"{name}.gds"))
+                  if result.rule == "LU.b") for name, layout in (("near", near), ("untied", untied))]
+    assert least(found).untied and least(found[::-1]).untied
+
+
+def test_non_finite_value_is_never_written(tmp_path, monkeypatch):
+    original = rules.measure_layout
+
+    def stray(layout, top, name):
+        return [replace(result, figure=math.nan, margin=math.nan) if result.rule == "M1.e" else result
+                for result in original(layout, top, name)]
+
+    path = write(tmp_path, lines("Metal1", 0.4, 0.23, 2.0))
+    monkeypatch.setattr(rules, "measure_layout", stray)
+    report = tmp_path / "rules.json"
+    with pytest.raises(ValueError, match="not JSON compliant"):
+        main(["--json", str(report), str(path)])
+    assert not report.exists()
+
+
+# ============================================================================
+# Layouts that make layout measures
+# ============================================================================
+
+def measuring_lines(build):
+    """The recipe lines of make layout that take the drawn GDS, as make would run them."""
+    printed = subprocess.run(["make", "-n", "layout", f"BUILD={build}", f"PYTHON={sys.executable}"],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    found = [line for line in printed.splitlines() if f"{build}/gds/*.gds" in line]
+    assert found and "kutsize.rules" in found[-1], printed
+    return found
+
+
+def run_lines(lines):
+    for line in lines:
+        done = subprocess.run(["sh", "-c", line], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            return done
+    return done
+
+
+def test_make_layout_measures_unlisted_cell(tmp_path):
+    assert "dac6_extra" not in CELLS
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    write(gds, both_rules("dac6_unit", 0.23, 5.0), "dac6_unit.gds")
+    write(gds, both_rules("dac6_extra", 0.25, 9.0), "dac6_extra.gds")
+    write(tmp_path, both_rules("dac6_array", 0.21, 5.0), "dac6.gds")
+
+    lines = measuring_lines(tmp_path)
+    assert len(lines) == 2
+    done = run_lines(lines)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    content = strict(tmp_path / "reports" / "rules.json")
+    assert set(content["cells"]) == {"dac6_unit", "dac6_extra"}
+    assert content["cells"]["dac6_extra"]["gds"] == str(gds / "dac6_extra.gds")
+    assert content["smallest"]["LU.b"]["cell"] == "dac6_extra"
+
+
+def test_make_layout_fails_without_gds(tmp_path):
+    (tmp_path / "gds").mkdir()
+    done = run_lines(measuring_lines(tmp_path))
+    assert done.returncode != 0
+    assert f"layout: no GDS drawn into {tmp_path}/gds" in done.stderr
+    assert not (tmp_path / "reports" / "rules.json").exists()
+
+
+@pytest.mark.parametrize("fault", ["garbled", "untied"])
+def test_make_layout_fails_on_a_bad_cell(tmp_path, fault):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    write(gds, both_rules("dac6_unit", 0.23, 5.0), "dac6_unit.gds")
+    bad = gds / "dac6_extra.gds"
+    if fault == "garbled":
+        bad.write_bytes(GARBLED)
+    else:
+        untied = new_layout("dac6_extra")
+        nplus(untied, 0, 0, 1, 1)
+        write(gds, untied, bad.name)
+
+    done = run_lines(measuring_lines(tmp_path))
+    report = tmp_path / "reports" / "rules.json"
+    if fault == "garbled":
+        assert done.returncode == 2
+        assert f"GDS {bad} is not readable" in done.stderr
+        assert not report.exists()
+    else:
+        assert done.returncode == 1
+        assert f"FAIL LU.b in {bad}: N+ Activ and no substrate tie" in done.stdout
+        assert strict(report)["cells"]["dac6_extra"]["rules"]["LU.b"]["margin"] is None

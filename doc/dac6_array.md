@@ -148,4 +148,4 @@ The ports are listed in the table below.
 | VB | Metal5 | the array's VB bus |
 | VSS | Metal1 | middle of the array ring's bottom side |
 
-dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at commit 61287f3. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in `make layout`, which prints the smallest margin of each rule per cell, writes build/reports/rules.json and fails on a negative margin. At commit 29ae9b3 their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
+dac6_core is a cell of signoff/dac6.toml, and it passes DRC, LVS and extraction (capacitance only) in `signoff run signoff/dac6.toml --only drc,lvs,pex` at commit 61287f3. The project's LU.b and wide-metal measurements (kutsize/rules.py) run on every layout in `make layout`, which prints the smallest margin of each rule per cell, writes build/reports/rules.json and fails on a negative margin or on N+ Activ without a substrate tie. At commit 29ae9b3 their smallest margins are 14.7 um for LU.b in dac6_switch_1, and 5 nm for the Metal2 spacing of 0.24 um beside wide lines, between the base rail and the npn13G2's emitter pad in every unit tile.
