@@ -2,7 +2,6 @@
 # __main__.py           kutsize command line
 # ----------------------------------------------------------------------------
 
-import argparse
 import sys
 
 from kutsize.cell import command as cell_command
@@ -14,6 +13,7 @@ from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
 from kutsize.fit.benches import INSTANCES
 from kutsize.kit import KitError
+from kutsize.options import Parser, number
 from kutsize.place import command as place_command
 from kutsize.place.core import CoreError
 from kutsize.place.irdrop import DropError
@@ -23,8 +23,8 @@ from kutsize.runner import RunError
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="kutsize",
-                                  description="Sizing and layout of current-source arrays on IHP SG13G2")
+    top = Parser(prog="kutsize",
+                 description="Sizing and layout of current-source arrays on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
 
     fit = commands.add_parser("fit", help="mismatch Monte Carlo and fitted laws",
@@ -37,7 +37,8 @@ def parser():
     fit.add_argument("--res", action="append",
                      help="resistor to fit, as in rppd; repeatable")
     fit.add_argument("--runs", type=int,
-                     help=f"Monte Carlo seeds per geometry, {INSTANCES} instances each; required for a fit")
+                     help=f"Monte Carlo seeds per geometry, 1 or more, {INSTANCES} instances each; "
+                          "required for a fit")
     fit.add_argument("--seed", type=int,
                      help="first Monte Carlo seed, 1 or more; required for a fit")
     fit.add_argument("--out", default=str(fitfile.DEFAULT),
@@ -45,19 +46,19 @@ def parser():
     fit.add_argument("--work", default=str(fit_command.WORK),
                      help="folder of the ngspice runs (default %(default)s)")
     fit.add_argument("--jobs", type=int,
-                     help="ngspice runs at once; one per available CPU when left out")
+                     help="ngspice runs at once, 1 or more; one per available CPU when left out")
     fit.add_argument("--show", metavar="DEVICE",
                      help="print the fitted sigma of DEVICE from --fit instead of fitting")
     fit.add_argument("--fit", default=str(fitfile.DEFAULT),
                      help="fit file that --show reads (default %(default)s)")
-    fit.add_argument("--w", type=float,
+    fit.add_argument("--w", type=number,
                      help="width for --show of rppd or a MOS, um; required there")
-    fit.add_argument("--l", type=float,
+    fit.add_argument("--l", type=number,
                      help="length for --show of rppd or a MOS, um; required there")
     fit.add_argument("--nx", type=int, default=1,
-                     help="emitter Nx for --show of npn13G2 (default %(default)s)")
+                     help="emitter Nx for --show of npn13G2, 1 or more (default %(default)s)")
     fit.add_argument("--count", type=int, default=1,
-                     help="separate instances in the group for --show (default %(default)s)")
+                     help="separate instances in the group for --show, 1 or more (default %(default)s)")
 
     cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof",
                                description="Size the unit current source from the fitted laws, "

@@ -52,11 +52,14 @@ CROSSINGS = {
 # Kit
 # ============================================================================
 
+def check_name(name):
+    if name not in KITS:
+        raise KitError(f"unknown process kit '{name}': kutsize knows only " + ", ".join(KITS))
+
+
 class Kit:
     def __init__(self, name):
-        if name not in KITS:
-            raise KitError(f"unknown process kit '{name}': kutsize knows only "
-                           + ", ".join(KITS))
+        check_name(name)
         root = os.environ.get("PDK_ROOT")
         if not root:
             raise KitError("PDK_ROOT is not set")

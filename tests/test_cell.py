@@ -88,6 +88,54 @@ def test_bad_arguments_fail_and_write_nothing(cell, tmp_path, change, message):
     assert not (tmp_path / "unit.json").exists()
 
 
+@pytest.mark.parametrize("option, text, message", [
+    ("--lsb", "-20u", "--lsb must be positive"),
+    ("--lsb", "0u", "--lsb must be positive"),
+    ("--bits", "-6", "--bits must be 1 or more"),
+    ("--inl", "-0.5", "--inl must be positive"),
+    ("--inl", "0", "--inl must be positive"),
+    ("--dnl", "-0.3", "--dnl must be positive"),
+    ("--dominance", "-1.25", "--dominance must be positive"),
+    ("--margin", "-2", "--margin must be 1 or more"),
+    ("--yield", "-0.95", "--yield must lie between 0 and 1"),
+    ("--emitters", "-4", "--emitters must be even and 2 or more"),
+])
+def test_negative_or_zero_value_is_refused_by_name(cell, tmp_path, option, text, message):
+    args = list(GOAL) + ["--emitters", "4"]
+    if option in args:
+        args[args.index(option) + 1] = text
+    else:
+        args += [option, text]
+    code, out, err = cell(*args)
+    assert code == 2 and message in err
+    assert "expected one argument" not in err
+    assert not (tmp_path / "unit.json").exists()
+
+
+@pytest.mark.parametrize("left_out, message", [
+    (["--bits"], "--bits is required"),
+    (["--split"], "--split is required"),
+    (["--lsb"], "--lsb is required"),
+    (["--bits", "--lsb"], "--bits and --lsb are required"),
+])
+def test_missing_required_option_is_named(cell, tmp_path, left_out, message):
+    args = list(GOAL)
+    for option in left_out:
+        where = args.index(option)
+        del args[where:where + 2]
+    code, out, err = cell(*args)
+    assert code == 2 and message in err
+    assert "must be 1 or more" not in err
+    assert not (tmp_path / "unit.json").exists()
+
+
+def test_unknown_kit_is_named_before_the_options_are_checked(cell, tmp_path):
+    code, out, err = cell("--pdk", "nokit")
+    assert code == 2 and "unknown process kit 'nokit'" in err
+    assert "required" not in err
+    assert not (tmp_path / "unit.json").exists()
+
+
 def test_missing_bias_schematic_fails_and_names_it(cell, tmp_path):
     code, out, err = cell(*GOAL, "--bias", tmp_path / "gone.spice")
     assert code == 2 and f"bias schematic {tmp_path / 'gone.spice'} does not exist" in err

@@ -58,6 +58,14 @@ def test_unknown_kit_fails(fit):
     assert not out.exists()
 
 
+def test_unknown_kit_is_named_before_the_counts_are_checked(fit):
+    result, out = fit("--pdk", "nokit")
+    assert result.returncode == 2
+    assert "unknown process kit 'nokit'" in result.stderr
+    assert "--runs" not in result.stderr
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("args, message", [
     (["--device", "npn13G2", "--runs", "0", "--seed", "7"], "--runs must be 1 or more"),
     (["--device", "npn13G2", "--runs", "-3", "--seed", "7"], "--runs must be 1 or more"),
@@ -65,6 +73,13 @@ def test_unknown_kit_fails(fit):
     (["--res", "rhigh_nokit", "--runs", "2", "--seed", "7"], "unknown resistor 'rhigh_nokit'"),
     (["--device", "rppd", "--runs", "2", "--seed", "7"], "give it with --res"),
     (["--runs", "2", "--seed", "7"], "at least one --device or --res"),
+    (["--device", "npn13G2", "--runs", "2", "--seed", "0"], "--seed must be 1 or more"),
+    (["--device", "npn13G2", "--runs", "2", "--seed", "-7"], "--seed must be 1 or more"),
+    (["--device", "npn13G2", "--runs", "2", "--seed", "7", "--jobs", "0"], "--jobs must be 1 or more"),
+    (["--device", "npn13G2", "--runs", "2", "--seed", "7", "--jobs", "-2"], "--jobs must be 1 or more"),
+    (["--device", "npn13G2", "--seed", "7"], "--runs is required for a fit"),
+    (["--device", "npn13G2", "--runs", "2"], "--seed is required for a fit"),
+    (["--device", "npn13G2"], "--runs and --seed are required for a fit"),
 ])
 def test_bad_arguments_fail_and_write_nothing(fit, args, message):
     result, out = fit(*args)
@@ -75,11 +90,15 @@ def test_bad_arguments_fail_and_write_nothing(fit, args, message):
 
 @pytest.mark.parametrize("args, message", [
     (["--show", "npn99"], "device 'npn99' is not in"),
-    (["--show", "rppd", "--w", "0", "--l", "10"], "both positive"),
-    (["--show", "rppd", "--w", "0.5", "--l", "-1"], "both positive"),
-    (["--show", "rppd", "--w", "0.5"], "both positive"),
-    (["--show", "npn13G2", "--nx", "0"], "--nx of 1 or more"),
-    (["--show", "npn13G2", "--count", "0"], "--count of 1 or more"),
+    (["--show", "rppd", "--w", "0", "--l", "10"], "--w must be positive"),
+    (["--show", "rppd", "--w", "0.5", "--l", "-1"], "--l must be positive"),
+    (["--show", "rppd", "--w", "-0.5e0", "--l", "10"], "--w must be positive"),
+    (["--show", "rppd", "--w", "0.5"], "--l is required for rppd"),
+    (["--show", "rppd"], "--w and --l are required for rppd"),
+    (["--show", "npn13G2", "--nx", "0"], "--nx must be 1 or more"),
+    (["--show", "npn13G2", "--nx", "-1"], "--nx must be 1 or more"),
+    (["--show", "npn13G2", "--count", "0"], "--count must be 1 or more"),
+    (["--show", "npn13G2", "--pdk", "nokit"], "unknown process kit 'nokit'"),
 ])
 def test_bad_queries_fail(kutsize, args, message):
     result = kutsize("fit", *args, "--fit", COMMITTED)

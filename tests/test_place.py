@@ -17,6 +17,7 @@ PITCH = (28.0, 13.7)
     (["--cells", "7x"], "not of the form Nu+Mb"),
     (["--pattern", "spiral"], "known patterns are cc2d, rows"),
     (["--dummies", "2"], "one ring of dummies"),
+    (["--dummies", "-1"], "--dummies must be 0 or more"),
 ])
 def test_bad_arguments_fail(capsys, tmp_path, args, message):
     code = main(["place", *args, "--out", str(tmp_path / "a.gds"), "--gds", str(tmp_path / "gds")])

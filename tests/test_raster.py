@@ -201,3 +201,10 @@ def test_command_line_fails_on_a_halved_report(extracted, tmp_path, capsys):
     halved.write_text(json.dumps(content))
     assert raster.main(["--gds", str(GDS), "--table", str(TABLE), "--report", str(halved)]) == 1
     assert "FAIL raster" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["-0.1", "0"])
+def test_negative_or_zero_tolerance_is_refused_by_name(capsys, text):
+    assert raster.main(["--tolerance", text]) == 2
+    err = capsys.readouterr().err
+    assert "--tolerance must be positive" in err and "expected one argument" not in err

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from kutsize.cell import basecap, biasblock, corners, linearity, mos, proof, sizing, wakeup
 from kutsize.fit import fitfile
-from kutsize.kit import CORNERS, Kit
+from kutsize.kit import CORNERS, Kit, check_name
+from kutsize.options import number, required
 
 REPORT = Path("build/reports/dac6_unit.json")
 AGREEMENT = Path("build/reports/dac6_agreement.json")
@@ -26,21 +27,27 @@ class UsageError(Exception):
 
 def value(text):
     match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*", text)
-    if match is None:
+    found = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) if match else math.nan
+    if not math.isfinite(found):
         raise UsageError(f"cannot read '{text}' as a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    return found
 
 
 def validate(args):
-    if args.bits is None or args.bits < 1:
+    check_name(args.pdk)
+    missing = [f"--{name}" for name in ("bits", "split", "lsb") if getattr(args, name) is None]
+    if missing:
+        raise UsageError(required(missing))
+
+    if args.bits < 1:
         raise UsageError("--bits must be 1 or more")
     if args.bits == 1:
         raise UsageError("--bits 1 gives no INL or DNL against the endpoint line, so nothing sizes the unit")
     try:
-        unary, binary = linearity.parse_split(args.split or "", args.bits)
+        unary, binary = linearity.parse_split(args.split, args.bits)
     except ValueError as error:
         raise UsageError(f"--split: {error}") from None
-    lsb = value(args.lsb or "")
+    lsb = value(args.lsb)
     if lsb <= 0:
         raise UsageError("--lsb must be positive")
     if not 0 < args.yield_ < 1:
@@ -406,15 +413,15 @@ def add_arguments(parser):
                         help="unary and binary bits, as in 3u3b, 6b or 6u; required")
     parser.add_argument("--lsb",
                         help="current of one LSB, A, as in 20u; required")
-    parser.add_argument("--inl", type=float, default=0.5,
+    parser.add_argument("--inl", type=number, default=0.5,
                         help="INL limit against the endpoint line, LSB (default %(default)s)")
-    parser.add_argument("--dnl", type=float, default=0.3,
+    parser.add_argument("--dnl", type=number, default=0.3,
                         help="DNL limit, LSB (default %(default)s)")
-    parser.add_argument("--yield", dest="yield_", metavar="YIELD", type=float, default=0.95,
+    parser.add_argument("--yield", dest="yield_", metavar="YIELD", type=number, default=0.95,
                         help="share of arrays that meet --inl and --dnl, 0 to 1 (default %(default)s)")
-    parser.add_argument("--dominance", type=float, default=1.25,
+    parser.add_argument("--dominance", type=number, default=1.25,
                         help="least resistor term over IS term at the fit's bounds (default %(default)s)")
-    parser.add_argument("--margin", type=float, default=2.0,
+    parser.add_argument("--margin", type=number, default=2.0,
                         help="least required sigma over predicted sigma, 1 or more (default %(default)s)")
     parser.add_argument("--fit", default=str(fitfile.DEFAULT),
                         help="fit file of the mismatch laws (default %(default)s)")

@@ -10,7 +10,8 @@ import numpy as np
 
 from kutsize.fit import benches, fitfile, laws
 from kutsize.fit.benches import DEVICES, INSTANCES, RESISTORS
-from kutsize.kit import Kit
+from kutsize.kit import Kit, check_name
+from kutsize.options import required
 from kutsize.runner import Job, run_all
 
 WORK = Path("build/fit")
@@ -170,14 +171,26 @@ def canonical(pdk, devices, resistors, runs, seed):
     return " ".join(words)
 
 
+def check_values(args):
+    for name in ("runs", "seed", "jobs", "nx", "count"):
+        found = getattr(args, name)
+        if found is not None and found < 1:
+            raise UsageError(f"--{name} must be 1 or more")
+    for name in ("w", "l"):
+        found = getattr(args, name)
+        if found is not None and found <= 0:
+            raise UsageError(f"--{name} must be positive")
+
+
 def validate(args):
-    if args.runs is None or args.runs < 1:
-        raise UsageError("--runs must be 1 or more")
-    if args.seed is None or args.seed < 1:
-        raise UsageError("--seed must be 1 or more")
+    check_name(args.pdk)
+    missing = [f"--{name}" for name in ("runs", "seed") if getattr(args, name) is None]
+    if missing:
+        raise UsageError(required(missing) + " for a fit")
     devices, resistors = args.device or [], args.res or []
     if not devices and not resistors:
         raise UsageError("name at least one --device or --res")
+    check_values(args)
     for name in devices:
         if name in RESISTORS:
             raise UsageError(f"{name} is a resistor; give it with --res")
@@ -247,19 +260,20 @@ def summary(content, names):
 # ============================================================================
 
 def show(args):
+    check_name(args.pdk)
+    check_values(args)
     content = fitfile.load(args.fit)
     device = content["devices"].get(args.show)
     if device is None:
         raise UsageError(f"device '{args.show}' is not in {args.fit}; it holds "
                          + ", ".join(content["devices"]))
     if device.get("kind") == "npn":
-        if args.nx is None or args.nx < 1 or args.count < 1:
-            raise UsageError("give --nx of 1 or more, and --count of 1 or more")
         geometry = {"nx": args.nx, "area_um2": args.nx * benches.EMITTER_UM2}
         where = f"Nx = {args.nx}, {args.count} separate instance(s)"
     else:
-        if args.w is None or args.l is None or args.w <= 0 or args.l <= 0:
-            raise UsageError("give --w and --l, both positive, in um")
+        missing = [f"--{name}" for name in ("w", "l") if getattr(args, name) is None]
+        if missing:
+            raise UsageError(required(missing) + f" for {args.show}, in um")
         geometry = {"w_um": args.w, "l_um": args.l, "area_um2": args.w * args.l}
         where = f"W = {args.w:g} um, L = {args.l:g} um"
     print(f"{args.show} at {where}, from {args.fit}, {content['confidence']:.0%} interval")

@@ -54,6 +54,8 @@ def validate(args):
         raise UsageError(f"--cells {args.cells}: the dac6 array is drawn for 7u+3b only")
     if args.pattern not in PATTERNS:
         raise UsageError(f"--pattern {args.pattern}: known patterns are {', '.join(PATTERNS)}")
+    if args.dummies < 0:
+        raise UsageError("--dummies must be 0 or more")
     if args.dummies != RING:
         raise UsageError(f"--dummies {args.dummies}: the dac6 array has one ring of dummies")
 

@@ -2,7 +2,6 @@
 # raster.py             ground rise solved on the drawn VSS shapes
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ from scipy.sparse.linalg import spsolve
 from kutsize.files import read_gds, read_json
 from kutsize.kit import Kit, KitError
 from kutsize.layout.draw import LAYERS, PIN, TEXT
+from kutsize.options import Parser, number
 from kutsize.place.irdrop import DropError, cut_resistance, sheet_resistance
 from kutsize.place.table import DUMMY, TableError, UNITS, load
 
@@ -360,16 +360,19 @@ def run(gds, table_path, report_path, sheet, taps_sheet=None, kit=None):
 # ============================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kutsize.place.raster",
-                                     description="ground rise of dac6_array solved on its drawn VSS Metal1")
+    parser = Parser(prog="python3 -m kutsize.place.raster",
+                    description="ground rise of dac6_array solved on its drawn VSS Metal1")
     parser.add_argument("--gds", default="build/gds/dac6_array.gds", help="layout (default %(default)s)")
     parser.add_argument("--table", default="build/reports/dac6_placement.json",
                         help="placement table (default %(default)s)")
     parser.add_argument("--report", default="build/reports/dac6_irdrop.json",
                         help="IR-drop report to compare with (default %(default)s)")
-    parser.add_argument("--tolerance", type=float, default=TOLERANCE,
-                        help="largest relative difference of a cell (default %(default)s)")
+    parser.add_argument("--tolerance", type=number, default=TOLERANCE,
+                        help="largest relative difference of a cell, positive (default %(default)s)")
     args = parser.parse_args(argv)
+    if args.tolerance <= 0:
+        print("raster: --tolerance must be positive", file=sys.stderr)
+        return 2
 
     try:
         sheet = sheet_resistance(Kit("ihp-sg13g2"))
