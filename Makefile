@@ -59,8 +59,12 @@ schematics: layout
 # Tests and sign-off
 # ============================================================================
 
+# One xdist worker a core, each test file on one worker so that its module
+# fixtures run once; the workers' ngspice runs share one pool of cores.
+TEST_JOBS ?= $(shell nproc)
+
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadfile
 
 signoff: layout
 	signoff run signoff/dac6.toml

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from kutsize import cores
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such|unknown (model|subckt)|"
                    r"unable to find definition|"
@@ -35,8 +37,9 @@ def run(deck_text, folder, kit, files=None):
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
+    with cores.core():
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
     if result.returncode < 0:

@@ -149,7 +149,9 @@ def old_file(tmp_path):
 
 def test_failed_run_stops_fit_and_keeps_the_old_file(fit, tmp_path, old_file):
     out, before = old_file
-    folder = stand_in(tmp_path, 'if grep -q "^.option seed=9$" deck.sp; then\n'
+    # only npn13G2's seed 9 breaks, so that the run named does not hang on
+    # which of the parallel runs fails first
+    folder = stand_in(tmp_path, 'if grep -q "^.option seed=9$" deck.sp && grep -q npn13G2 deck.sp; then\n'
                                 '  echo "Error: no such vector in a deliberately broken run"; exit 1\nfi\n'
                                 'exec REAL "$@"\n')
     result, _ = fit(*MAKE_FIT[:6], "--runs", "2", "--seed", "8", out=tmp_path / "new.json",

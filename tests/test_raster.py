@@ -131,7 +131,8 @@ def test_missing_gds_fails(tmp_path):
         raster.run(tmp_path / "none.gds", TABLE, REPORT, SHEET)
 
 
-def test_layout_without_metal1_fails(tmp_path):
+def test_layout_without_metal1_fails(extracted, tmp_path):
+    # the drawn placement table, so that the missing Metal1 is what fails
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell("dac6_array")

@@ -53,4 +53,4 @@ kutsize cell --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95 --prove
 
 ## 6. Tests
 
-`make test` runs the project's own tests with pytest. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI.
+`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI.
