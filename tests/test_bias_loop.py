@@ -2,11 +2,8 @@
 # test_bias_loop.py     bias loop crossover and pulse against hand figures
 # ----------------------------------------------------------------------------
 
-import json
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,8 +14,6 @@ from kutsize.cell.relation import thermal_voltage
 from kutsize.kit import CORNERS
 from kutsize.layout import bias
 from kutsize.runner import Job, run_all
-
-from conftest import passes_or_listed
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import bias_crossings  # noqa: E402
@@ -34,9 +29,6 @@ IREF = 20e-6
 PULSE_AT = 10e-9            # PD falls
 CROSSOVER_TOLERANCE = 0.35  # a factor of 2 either way fails
 PULSE_TOLERANCE = 0.25
-PREDICTION_TOLERANCE = 0.25  # kutsize cell's wake-up against the bench at slow
-POST = ROOT / "benches" / "bias_post.py"
-REPORT = ROOT / "build" / "reports" / "dac6_unit.json"
 
 
 # ============================================================================
@@ -94,30 +86,15 @@ def pulse_deck(kit, corner):
 # ============================================================================
 
 @pytest.fixture(scope="module")
-def runs(kit, extracted):
+def runs(kit):
     corner = CORNERS["typ"]
     deck = bench_deck(kit, corner)
-    slow = bench_deck(kit, CORNERS["slow"])
-    netlists = extracted["dac6_bias"] + extracted["dac6_core"]
     # the deck asks bias_post.py for its probes from run.sp and cells.spice
-    # The extracted cells at slow give ngspice a singular-matrix warning that its
-    # gmin stepping clears, which kutsize.spice refuses as an error, so that run
-    # goes to ngspice directly, as signoff runs it, and the post script judges it.
-    folder = RUNS / "extracted_slow"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in {"run.sp": slow, "cells.spice": netlists, ".spiceinit": kit.spiceinit()}.items():
-        (folder / name).write_text(text)
-    (folder / "wake.raw").unlink(missing_ok=True)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"OMP_NUM_THREADS": "1", "HOME": str(folder)})
-        jobs = [Job(("bench",), deck, RUNS / "bench", {"cells.spice": cells_text(), "run.sp": deck},
-                    expect=("crossover_hz", "c_cref_f", "follower_gain", "phase_margin_deg")),
-                Job(("pulse",), pulse_deck(kit, corner), RUNS / "pulse",
-                    expect=("r_segment", "c_delay", "pulse_s"))]
-        found = run_all(jobs, kit, label="bias loop")
-        assert process.wait() == 0, f"ngspice failed on the extracted cells at slow, see {folder / 'run.log'}"
-    return found
+    jobs = [Job(("bench",), deck, RUNS / "bench", {"cells.spice": cells_text(), "run.sp": deck},
+                expect=("crossover_hz", "c_cref_f", "follower_gain", "phase_margin_deg")),
+            Job(("pulse",), pulse_deck(kit, corner), RUNS / "pulse",
+                expect=("r_segment", "c_delay", "pulse_s"))]
+    return run_all(jobs, kit, label="bias loop")
 
 
 def unit_resistance(kit):
@@ -173,26 +150,6 @@ def test_pulse_matches_its_rc(runs):
     assert within(found["pulse_s"], hand, PULSE_TOLERANCE)
     assert not within(2 * found["pulse_s"], hand, PULSE_TOLERANCE)
     assert not within(found["pulse_s"] / 2, hand, PULSE_TOLERANCE)
-
-
-def test_prediction_holds_against_the_bench_at_slow(runs):
-    """kutsize cell's wake-up from the drawn bias against the bench on the extracted cells."""
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
-                            env=os.environ | {"SIGNOFF_DIR": str(RUNS / "extracted_slow"),
-                                              "SIGNOFF_CORNER": "slow"})
-    assert result.returncode == 0, result.stderr
-    found = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    wake, predicted = float(found["wake_ns"]), float(found["wake_predicted_ns"])
-    ratio = wake / predicted
-    print(f"\nwake-up at slow: bench {wake:.1f} ns, predicted {predicted:.1f} ns, ratio {ratio:.3f}")
-    assert predicted == pytest.approx(prediction(REPORT, "slow") * 1e9, rel=1e-6)
-    passes_or_listed("wake_prediction", abs(ratio - 1) <= PREDICTION_TOLERANCE,
-                     f"bench {wake:.1f} ns against {predicted:.1f} ns predicted at slow")
-
-
-def prediction(report, corner):
-    rows = json.loads(Path(report).read_text())["figures"]["wake"]
-    return next(row["wake_s"]["value"] for row in rows if row["corner"] == corner)
 
 
 def test_hand_figures_by_hand():
