@@ -91,8 +91,9 @@ The figures below come from `signoff sim signoff/dac6.toml bias` on the extracte
 | Supply current, active (uA) | 1545 | 1541 | 1550 | 1552 |
 | Supply current, PD high (nA) | 1.0 | 4.3 | 1.1 | 31.5 |
 | Predicted wake-up, kutsize cell (ns) | 29.1 | 70.3 | 25.6 | 29.8 |
+| Wake-up over predicted | 2.43 | 1.30 | 1.87 | 1.67 |
 
-The project's rows on these figures (signoff/dac6.toml) hold at every corner: full scale 1.134 mA to 1.386 mA, VCE under 1.5 V static and during wake-up, wake-up at most 200 ns, a phase margin of at least 60 degrees, a VB pole at least four times the crossover, every cascode's VDS - VDSsat above 0, and at most 1000 nA with PD high. The bench also prints its wake-up over kutsize cell's prediction at the same corner, which tests/test_bias_loop.py holds to 25% at slow on its own run of the bench: 91.4 ns against 70.3 ns, 1.30, a listed miss.
+The project's rows on these figures (signoff/dac6.toml) hold at every corner: full scale 1.134 mA to 1.386 mA, VCE under 1.5 V static and during wake-up, wake-up at most 200 ns, a phase margin of at least 60 degrees, a VB pole at least four times the crossover, every cascode's VDS - VDSsat above 0, and at most 1000 nA with PD high. The bench also prints its wake-up over kutsize cell's prediction at the same corner, and the row bias_wake_prediction asks for 0.75 to 1.25 at every corner. It misses at every corner, with 2.43 at typ, 1.30 at slow, 1.87 at fast and 1.67 at hot (the last row of the table, from the whole `signoff run` of .ci/run at commit bf24ba2). The row is a stretch row that gates nothing, because the locked pending list holds no row for it and `signoff lock` refuses one, so the miss stands as kutsize:miss:wake_prediction.
 
 The crossover was checked against the hand figure Gm x follower gain / (2 pi C_CREF), with Gm = 1 / (R + VT / I), on the committed schematics at typ (tests/test_bias_loop.py): 26.5 MHz against 25.4 MHz. The pulse was checked against 13 x R_segment x C x ln 2 there too: 51.0 ns against 54.3 ns.
 
@@ -153,7 +154,7 @@ VCAS moves 3.8 mV and the reference's VCE 3.3 mV for each 1% of the ratio. The t
 
 The open items of the bias are listed below. Each stands in signoff/pending or is named here with its reason.
 
-- kutsize cell's wake-up prediction from the drawn bias gives 70.3 ns at slow, and the bench gives 91.4 ns, 1.30 times as long against the 25% that tests/test_bias_loop.py allows. It stands as kutsize:miss:wake_prediction. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
+- The bench's wake-up is 1.30 to 2.43 times kutsize cell's prediction from the drawn bias (section 5), against 0.75 to 1.25 at every corner. The row bias_wake_prediction judges it in `signoff run` as a stretch row, and the miss stands as kutsize:miss:wake_prediction. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
 - The wake-up on the extracted cells, 48 ns to 91 ns, is two to three times that of the schematic (24 ns to 71 ns), so the datasheet's 100 ns row (wakeup_datasheet) is not added yet. That row is added only once the wake-up bench gives under 80 ns at every corner. The pulse is sized on the schematic; a longer pulse, or a replica whose level matches the reference's within 0.5 LSB, would let the loop settle inside it.
 - The run without the pre-charge transistor stopped at slow with a time step too small in a replica npn13G2 at the pulse's end, and the same stop was seen once at fast on an earlier draft of the layout. The bench with the pre-charge ran at every corner on this tree.
 - Newton's method does not converge on the extracted core under its bias with VCAS free, so the bench holds VCAS at DC with a 1 GH inductor at the value the wake-up run settled to. The held current is printed and stays under 1 nA.

@@ -178,6 +178,6 @@ The capacitance on VB is 539 fF to 686 fF, of which the array's base takes the s
 | ff_wcs_cold | 19.9 ns | 29.4 ns | -0.30 LSB | 59.0 ns | 29.4 ns | charge-up | 29.1 ns | 59.4 ns |
 | ff_wcs_hot | 21.1 ns | 33.6 ns | -0.61 LSB | 64.3 ns | 67.3 ns | pulse end | 33.3 ns | 67.3 ns |
 
-The worst prediction is 70.3 ns at slow, against the 200 ns row. Where the step at the pulse end leaves the band, the pulse end sets the wake-up time, and the prediction lies close to the schematic transient's last entry. Elsewhere the output stays in its band through the step and the charge-up sets the time, against the transient's first entry. The bias bench on the extracted cells (doc/dac6_bias.md, section 5) gives 70.7 ns at typ, 91.4 ns at slow, 47.9 ns at fast and 49.8 ns at hot, longer than the schematic's, because the extracted wiring slows the pulse's start and the combined loop has not settled when the pulse ends. tests/test_bias_loop.py holds the prediction at slow to the bench within 25%, and it misses: 91.4 ns against 70.3 ns, a ratio of 1.30, which stands as kutsize:miss:wake_prediction.
+The worst prediction is 70.3 ns at slow, against the 200 ns row. Where the step at the pulse end leaves the band, the pulse end sets the wake-up time, and the prediction lies close to the schematic transient's last entry. Elsewhere the output stays in its band through the step and the charge-up sets the time, against the transient's first entry. The bias bench on the extracted cells (doc/dac6_bias.md, section 5) gives 70.7 ns at typ, 91.4 ns at slow, 47.9 ns at fast and 49.8 ns at hot, longer than the schematic's, because the extracted wiring slows the pulse's start and the combined loop has not settled when the pulse ends. The row bias_wake_prediction of signoff/dac6.toml holds the bench's wake-up to the prediction within 0.75 to 1.25 at every corner, and it misses at every corner: 70.7 ns against 29.1 ns at typ (2.43), 91.4 ns against 70.3 ns at slow (1.30), 47.9 ns against 25.6 ns at fast (1.87) and 49.8 ns against 29.8 ns at hot (1.67), from the whole `signoff run` of .ci/run at commit bf24ba2. The row is a stretch row, because the locked pending list holds no row for it, and the miss stands as kutsize:miss:wake_prediction.
 
 The schematic's transient also shows a glitch of +2.0 LSB to +3.3 LSB, under 1 ns long, while PB, PL and PBL switch at the pulse end, and it sets the transient's last entry at every corner where the step stays in the band. The prediction leaves this glitch out, because the wake-up bench loads each output with 1 pF. Note also that C_VCAS is the small-signal capacitance, in which the cascodes' sources follow their gates. VCAS takes more charge than that from VSS, and the transient reaches 95% of VCAS 4 ns to 8 ns after t_VCAS, which is still before or within 2 ns of the output's first entry into its band.
