@@ -43,10 +43,12 @@ prove: install
 # Every GDS that place draws into build/gds is measured, listed in signoff or
 # not. The glob is left to the shell, because make expands a recipe before its
 # first line runs and would find no layout on a clean build. build/dac6.gds is
-# a second copy of dac6_array and is not measured again.
+# a second copy of dac6_array and is not measured again. The folder is emptied
+# first, so that a cell that place no longer draws is not measured.
 LAYOUTS = $(BUILD)/gds/*.gds
 
 layout: cell
+	rm -rf $(BUILD)/gds
 	$(PYTHON) -m kutsize place --cells 7u+3b --pattern cc2d --dummies 1 --out $(BUILD)/dac6.gds \
 		--gds $(BUILD)/gds
 	@ls $(LAYOUTS) >/dev/null 2>&1 || { echo "layout: no GDS drawn into $(BUILD)/gds" >&2; exit 1; }

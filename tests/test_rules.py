@@ -544,3 +544,11 @@ def test_make_layout_fails_on_a_bad_cell(tmp_path, fault):
         assert done.returncode == 1
         assert f"FAIL LU.b in {bad}: N+ Activ and no substrate tie" in done.stdout
         assert strict(report)["cells"]["dac6_extra"]["rules"]["LU.b"]["margin"] is None
+
+
+def test_make_layout_empties_the_gds_folder_before_drawing(tmp_path):
+    printed = subprocess.run(["make", "-n", "layout", f"BUILD={tmp_path}", f"PYTHON={sys.executable}"],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
+    emptied = printed.index(f"rm -rf {tmp_path}/gds")
+    drawn = next(number for number, line in enumerate(printed) if "kutsize place" in line)
+    assert emptied < drawn

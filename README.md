@@ -21,7 +21,7 @@ The project's sign-off is `signoff run signoff/dac6.toml`. Only a run whose last
 
 ## 3. Cells
 
-The cells built so far are listed in the table below. `make layout` runs `kutsize place`, which draws every layout into build/gds from the unit that `kutsize cell` chose (build/reports/dac6_unit.json) and types out the matching schematics into build/cells. The committed copies in cells/ are generated too, and `make schematics` renews them; signoff compares the two. `make layout` then measures LU.b and the wide-metal spacing rules on every GDS in build/gds, whether or not signoff/dac6.toml lists the cell, prints the smallest margin of each rule per cell and writes build/reports/rules.json. It fails on a negative margin and on N+ Activ without a substrate tie, which the report gives as a null margin with its reason.
+The cells built so far are listed in the table below. `make layout` empties build/gds and runs `kutsize place`, which draws every layout into it from the unit that `kutsize cell` chose (build/reports/dac6_unit.json) and types out the matching schematics into build/cells. The committed copies in cells/ are generated too, and `make schematics` renews them; signoff compares the two. `make layout` then measures LU.b and the wide-metal spacing rules on every GDS in build/gds, whether or not signoff/dac6.toml lists the cell, prints the smallest margin of each rule per cell and writes build/reports/rules.json. It fails on a negative margin and on N+ Activ without a substrate tie, which the report gives as a null margin with its reason.
 
 | Cell | Function | Outline |
 |---|---|---|
