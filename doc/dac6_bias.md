@@ -154,7 +154,7 @@ VCAS moves 3.8 mV and the reference's VCE 3.3 mV for each 1% of the ratio. The t
 
 The open items of the bias are listed below. Each stands in signoff/pending or is named here with its reason.
 
-- The bench's wake-up is 1.30 to 2.43 times kutsize cell's prediction from the drawn bias (section 5), against 0.75 to 1.25 at every corner. The row bias_wake_prediction judges it in `signoff run` as a stretch row, and the miss stands as kutsize:miss:wake_prediction. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
+- The bench's wake-up is 1.30 to 2.43 times kutsize cell's prediction from the drawn bias (section 5), against 0.75 to 1.25 at every corner. The row bias_wake_prediction judges it in `signoff run` as a stretch row, and the miss stands as kutsize:miss:wake_prediction. The waveforms of the typ and slow runs of that signoff run (wake.raw, read with bias_post.py's reader, outside CI) show where the extracted cells part from the prediction's inputs. CREF and VCAS start to rise 22 ns after PD falls, against the 15.6 ns (typ) and 17.3 ns (slow) of the schematic, and C_CREF is 372 fF against 238 fF at typ. The output enters its band at 44 ns (typ) and 48 ns (slow), overshoots to +2.1 LSB and +2.0 LSB while VCAS rises 30 mV and 54 mV past its final value, and falls to -1.15 LSB (typ) and -1.6 LSB (slow) when the pulse ends, against a predicted step of -0.27 LSB and -0.34 LSB. The node that holds back the start was not traced, and neither a prediction characterised on the extracted bias nor a change of the pulse was tried. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
 - The wake-up on the extracted cells, 48 ns to 91 ns, is two to three times that of the schematic (24 ns to 71 ns), so the datasheet's 100 ns row (wakeup_datasheet) is not added yet. That row is added only once the wake-up bench gives under 80 ns at every corner. The pulse is sized on the schematic; a longer pulse, or a replica whose level matches the reference's within 0.5 LSB, would let the loop settle inside it.
 - The run without the pre-charge transistor stopped at slow with a time step too small in a replica npn13G2 at the pulse's end, and the same stop was seen once at fast on an earlier draft of the layout. The bench with the pre-charge ran at every corner on this tree.
 - Newton's method does not converge on the extracted core under its bias with VCAS free, so the bench holds VCAS at DC with a 1 GH inductor at the value the wake-up run settled to. The held current is printed and stays under 1 nA.
