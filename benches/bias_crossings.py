@@ -61,9 +61,9 @@ COLUMNS = (
 )
 
 def limits(config=ROOT / CONFIG):
-    """The project's rows on the bias bench, as (figure, least, greatest), from the configuration."""
+    """The project's rows on the bias bench, as (figure, least, greatest, stretch), from the configuration."""
     rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    found = [(row["figure"].split(".", 1)[1], row.get("min"), row.get("max"))
+    found = [(row["figure"].split(".", 1)[1], row.get("min"), row.get("max"), row.get("stretch", False))
              for row in rows if row.get("cell") == "dac6_bias" and row["figure"].startswith("bias.")]
     if not found:
         raise RunFailure(f"{config} holds no row on the bias bench")
@@ -77,15 +77,18 @@ class RunFailure(Exception):
 def misses(figures, rows):
     """Each row that a run's figures break, with the amount past its bound, as signoff judges it."""
     found = []
-    for figure, low, high in rows:
+    for figure, low, high, stretch in rows:
         value = figures.get(figure)
         if value is None:
-            found.append({"figure": figure, "value": float("nan"), "limit": "printed", "by": float("nan")})
+            found.append({"figure": figure, "value": float("nan"), "limit": "printed", "by": float("nan"),
+                          "stretch": stretch})
             continue
         if low is not None and value < low:
-            found.append({"figure": figure, "value": value, "limit": f">= {low}", "by": low - value})
+            found.append({"figure": figure, "value": value, "limit": f">= {low}", "by": low - value,
+                          "stretch": stretch})
         if high is not None and value > high:
-            found.append({"figure": figure, "value": value, "limit": f"<= {high}", "by": value - high})
+            found.append({"figure": figure, "value": value, "limit": f"<= {high}", "by": value - high,
+                          "stretch": stretch})
     return found
 
 
@@ -282,14 +285,15 @@ def main():
             print(f"{name}: FAILED, {result['message']}")
         for miss in result.get("misses", []):
             print(f"{name}: {miss['figure']} = {miss['value']:.4g} misses {miss['limit']} "
-                  f"by {miss['by']:.4g}")
+                  f"by {miss['by']:.4g}{' (stretch row)' if miss['stretch'] else ''}")
     if not any(result.get("misses") or result["status"] != "ok" for result in results.values()):
         print("every figure is within its limit")
     print(f"wall time {wall:.0f} s")
 
     report = {"kit": kit.name, "kit_version": kit.version(), "wall_s": round(wall, 1),
               "columns": {column: source for column, source, *_ in COLUMNS},
-              "limits": [{"figure": figure, "min": low, "max": high} for figure, low, high in rows],
+              "limits": [{"figure": figure, "min": low, "max": high, "stretch": stretch}
+                         for figure, low, high, stretch in rows],
               "crossings": {name: {"corner": vars(CROSSINGS[name]), **result}
                             for name, result in results.items()}}
     REPORT.parent.mkdir(parents=True, exist_ok=True)

@@ -432,11 +432,16 @@ def test_signoff_dir_unset():
     refused(post("signoff_dir_unset", inputs(bench()), signoff=False), "SIGNOFF_DIR is not set")
 
 
-def without_static_section():
+def edited(name, pattern, replacement):
+    """The good bench's files with one line of one file changed."""
     files = inputs(bench())
-    files["run.log"], count = re.subn(r"(?m)^static devices\n", "", files["run.log"])
+    files[name], count = re.subn(pattern, replacement, files[name])
     assert count == 1
     return files
+
+
+def without_static_section():
+    return edited("run.log", r"(?m)^static devices\n", "")
 
 
 def nan_in_table():
@@ -497,17 +502,11 @@ def output_never_off():
 
 
 def cascode_on_no_collector():
-    files = inputs(bench())
-    files["cells.spice"], count = re.subn(r"(?m)^X21 CREF VCAS cr ", "X21 CREF VCAS xr ", files["cells.spice"])
-    assert count == 1
-    return files
+    return edited("cells.spice", r"(?m)^X21 CREF VCAS cr ", "X21 CREF VCAS xr ")
 
 
 def cascode_group_missing():
-    files = inputs(bench())
-    files["cells.spice"], count = re.subn(r"(?m)^X13 .*\n", "", files["cells.spice"])
-    assert count == 1
-    return files
+    return edited("cells.spice", r"(?m)^X13 .*\n", "")
 
 
 FALL_LINE = "pd_fall_s = 1.001e-07"

@@ -477,11 +477,16 @@ def test_non_finite_value_is_never_written(tmp_path, monkeypatch):
 # Layouts that make layout measures
 # ============================================================================
 
+def layout_lines(build):
+    """The recipe lines of make layout, as make would run them."""
+    return subprocess.run(["make", "-n", "layout", f"BUILD={build}", f"PYTHON={sys.executable}"],
+                          cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
+
+
 def measuring_lines(build):
-    """The recipe lines of make layout that take the drawn GDS, as make would run them."""
-    printed = subprocess.run(["make", "-n", "layout", f"BUILD={build}", f"PYTHON={sys.executable}"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    found = [line for line in printed.splitlines() if f"{build}/gds/*.gds" in line]
+    """The lines of make layout that take the drawn GDS."""
+    printed = layout_lines(build)
+    found = [line for line in printed if f"{build}/gds/*.gds" in line]
     assert found and "kutsize.rules" in found[-1], printed
     return found
 
@@ -547,8 +552,7 @@ def test_make_layout_fails_on_a_bad_cell(tmp_path, fault):
 
 
 def test_make_layout_empties_the_gds_folder_before_drawing(tmp_path):
-    printed = subprocess.run(["make", "-n", "layout", f"BUILD={tmp_path}", f"PYTHON={sys.executable}"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
+    printed = layout_lines(tmp_path)
     emptied = printed.index(f"rm -rf {tmp_path}/gds")
     drawn = next(number for number, line in enumerate(printed) if "kutsize place" in line)
     assert emptied < drawn
