@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kutsize.files import read_json
 from kutsize.fit.fitfile import write as fitfile_write
-from kutsize.layout import bias, schematics
+from kutsize.layout import bias, logic, schematics
 from kutsize.layout.draw import Drawing
 from kutsize.layout.switch import draw_cascode, draw_switch
 from kutsize.layout.unit import draw_unit, draw_unit_block
@@ -83,6 +83,8 @@ def run(args):
     cells["dac6_array"], shapes = array.draw_array(drawing, cells["dac6_unit"], cells["dac6_dummy"], table)
     cells["dac6_core"], _ = core.draw_core(drawing, cells, cells["dac6_array"], table, shapes)
     cells["dac6_bias"] = bias.draw_bias(drawing, cells["dac6_unit"])
+    for name in logic.CELLS:
+        cells[name] = logic.draw_logic(drawing, name)
 
     texts = {"dac6_unit": schematics.unit(*shape), "dac6_dummy": schematics.dummy(*shape),
              "dac6_unit_abut": schematics.unit_block(), "dac6_array": schematics.array(table)}
@@ -91,6 +93,8 @@ def run(args):
     texts["dac6_cascode_1"] = schematics.cascode_cell(1)
     texts["dac6_core"] = schematics.core(core.ROW)
     texts["dac6_bias"] = bias.schematic()
+    for name, cell in logic.CELLS.items():
+        texts[name] = logic.schematic(cell)
 
     gds, folder = Path(args.gds), Path(args.schematics)
     gds.mkdir(parents=True, exist_ok=True)
