@@ -159,7 +159,8 @@ PAD_LONG     = 0.50     # Metal2 and Metal3 pads of a stacked via, M2.d and M3.d
 VSS_RAIL     = (0.00, 0.60)
 PTAP         = (0.10, 0.50)
 AVDD_RAIL    = 1.40     # depth of the AVDD rail from the cell's top
-NTAP         = (0.35, 1.35)     # ntap1 from the top, 1 um tall (NBL.a)
+NTAP         = (0.24, 1.24)     # ntap1 from the top, 1 um tall (NBL.a)
+TAP_SIDE     = 0.24     # the ntap1's NWell and nBuLay reach the cell's sides (NBL.b)
 TAP_GAP      = 1.20     # tap diffusion to device diffusion
 OXIDE        = 0.87     # device diffusion to the ThickGateOx edge across the tap side
 LEFT         = 0.90     # cell edge to the first diffusion
@@ -217,16 +218,17 @@ class LogicLayout:
         y_n = PTAP[1] + TAP_GAP
         y_p = HEIGHT - NTAP[1] - TAP_GAP
         right_n = self.row(bottom, y_n, +1)
-        right_n = self.thin_island(thin, right_n, y_n) if thin else right_n
+        oxide_n = right_n + 0.27 + 0.40
+        if thin:
+            right_n = self.thin_island(thin, right_n, y_n) + ISLAND_GAP - LEFT
         right_p = self.row(top, y_p, -1)
         width = round(max(right_n, right_p) + LEFT, 2)
 
-        # oxide over each row's thick devices, well over the PMOS row
-        if bottom:
-            self.add("ThickGateOx", box(LEFT - 0.27, y_n - OXIDE, self.hv_right_n + 0.27 + 0.40,
-                                        y_n + FINGER_N + GATE_REACH + 0.30))
-        self.add("ThickGateOx", box(LEFT - 0.27, y_p + OXIDE, right_p + 0.27 + 0.40,
-                                    y_p - FINGER_P - GATE_REACH - 0.30))
+        # Oxide and well reach the cell's sides, so that they merge with the
+        # neighbours' (TGO.e, NW.b); a thin-oxide island keeps its oxide gap.
+        self.add("ThickGateOx", box(0, y_n - OXIDE, oxide_n if thin else width,
+                                    y_n + FINGER_N + GATE_REACH + 0.30))
+        self.add("ThickGateOx", box(0, y_p + OXIDE, width, y_p - FINGER_P - GATE_REACH - 0.30))
         self.add("NWell", box(0, y_p - FINGER_P - GATE_REACH - 0.60, width, HEIGHT))
 
         self.rails(width)
@@ -238,8 +240,6 @@ class LogicLayout:
     def row(self, devices, y_edge, direction, x=LEFT):
         for device in devices:
             x = self.device(device, x, y_edge, direction) + DEVICE_GAP
-        if direction > 0:
-            self.hv_right_n = x - DEVICE_GAP
         return x - DEVICE_GAP
 
     def device(self, device, x, y_edge, direction):
@@ -323,8 +323,8 @@ class LogicLayout:
     def rails(self, width):
         tap = self.drawing.pcell("ptap1", w=f"{width - 0.60:.2f}u", l=f"{PTAP[1] - PTAP[0]:.2f}u")
         place(self.cell, tap, 0.30, PTAP[0])
-        tap = self.drawing.pcell("ntap1", w=f"{width - 0.60:.2f}u", l=f"{NTAP[1] - NTAP[0]:.2f}u")
-        place(self.cell, tap, 0.30, HEIGHT - NTAP[1])
+        tap = self.drawing.pcell("ntap1", w=f"{width - 2 * TAP_SIDE:.2f}u", l=f"{NTAP[1] - NTAP[0]:.2f}u")
+        place(self.cell, tap, TAP_SIDE, HEIGHT - NTAP[1])
         vss = box(0, VSS_RAIL[0], width, VSS_RAIL[1])
         avdd = box(0, HEIGHT - AVDD_RAIL, width, HEIGHT)
         self.add("Metal1", vss)
@@ -350,7 +350,10 @@ class LogicLayout:
                 raise ValueError(f"{self.spec.name}: port {net} reaches no device")
             left, right = min(xs) - 0.30, max(xs) + 0.30
             if right - left < 1.2:
-                right = left + 1.2
+                grow = (1.2 - (right - left)) / 2
+                left, right = left - grow, right + grow
+                shift = max(0.30 - left, 0.0) - max(right - (width - 0.30), 0.0)
+                left, right = left + shift, right + shift
             track = box(left, track_y - TRACK_W / 2, right, track_y + TRACK_W / 2)
             self.add("Metal3", track)
             if net in self.spec.ports:
@@ -368,3 +371,49 @@ class LogicLayout:
 
 def draw_logic(drawing, name):
     return LogicLayout(drawing, CELLS[name]).draw()
+
+
+# ============================================================================
+# Abutment row
+# ============================================================================
+
+ROW_NAME = "dac6_logic_row"
+
+
+def row_order():
+    """Every cell once in each row, the upper row reversed, so that each cell
+    meets two different neighbours and both its own sides at a flipped rail."""
+    names = list(CELLS)
+    return names, names[::-1]
+
+
+def draw_row(drawing, drawn):
+    """The cells abutted in a row and in a second row flipped onto the shared AVDD rail."""
+    cell = drawing.cell(ROW_NAME)
+    lower, upper = row_order()
+    for names, flipped in ((lower, False), (upper, True)):
+        x = 0.0
+        for name in names:
+            child = drawn[name]
+            y = 2 * HEIGHT if flipped else 0.0
+            place(cell, child, x, y, mirror=flipped)
+            x += child.dbbox().width()
+        width = x
+    rect(drawing, cell, "prBoundary", box(0, 0, width, 2 * HEIGHT))
+    label(drawing, cell, "Metal1", box(0, VSS_RAIL[0], width, VSS_RAIL[1]), "VSS")
+    label(drawing, cell, "Metal1", box(0, 2 * HEIGHT - VSS_RAIL[1], width, 2 * HEIGHT - VSS_RAIL[0]), "VSS")
+    label(drawing, cell, "Metal1", box(0, HEIGHT - AVDD_RAIL, width, HEIGHT), "AVDD")
+    return cell
+
+
+def row_schematic():
+    lower, upper = row_order()
+    lines = [BANNER, f"* {ROW_NAME + '.spice':21s} logic cells abutted in two rows", BANNER, "",
+             "* generated by kutsize place from the table that draws the layout; do not edit", "",
+             f".subckt {ROW_NAME} AVDD VSS"]
+    for row, names in (("L", lower), ("U", upper)):
+        for name in names:
+            ports = [port if port in RAILS else f"{row}_{name[5:]}_{port}" for port in CELLS[name].ports]
+            lines.append(f"X{row}_{name[5:]} {' '.join(ports)} {name}")
+    lines += [f".ends {ROW_NAME}"]
+    return "\n".join(lines) + "\n"

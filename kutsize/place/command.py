@@ -85,6 +85,7 @@ def run(args):
     cells["dac6_bias"] = bias.draw_bias(drawing, cells["dac6_unit"])
     for name in logic.CELLS:
         cells[name] = logic.draw_logic(drawing, name)
+    cells[logic.ROW_NAME] = logic.draw_row(drawing, cells)
 
     texts = {"dac6_unit": schematics.unit(*shape), "dac6_dummy": schematics.dummy(*shape),
              "dac6_unit_abut": schematics.unit_block(), "dac6_array": schematics.array(table)}
@@ -95,6 +96,7 @@ def run(args):
     texts["dac6_bias"] = bias.schematic()
     for name, cell in logic.CELLS.items():
         texts[name] = logic.schematic(cell)
+    texts[logic.ROW_NAME] = logic.row_schematic()
 
     gds, folder = Path(args.gds), Path(args.schematics)
     gds.mkdir(parents=True, exist_ok=True)
