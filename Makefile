@@ -5,7 +5,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all install fit cell prove layout schematics test signoff clean
+.PHONY: all install fit cell prove layout schematics characterise test signoff clean
 
 all: signoff
 
@@ -56,6 +56,11 @@ layout: cell
 
 schematics: layout
 	cp $(BUILD)/cells/*.spice cells/
+
+# delays and leakage of the extracted logic cells at the four corners, into
+# build/reports/dac6_cells.json; one ngspice thread a run, nproc runs at a time
+characterise: layout
+	$(PYTHON) benches/logic_char.py
 
 # ============================================================================
 # Tests and sign-off

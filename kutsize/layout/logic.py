@@ -97,16 +97,28 @@ def driver():
 
 
 def receiver():
-    """DVDD inverter, cross-coupled level shifter on AVDD, and two output inverters
-    on the shifter's slower node, so that both output edges carry one fight each."""
-    return (Mos("XIdn", NLV, "AB", "A", "VSS", 0.15, 0.13),
-            Mos("XIdp", PLV, "AB", "A", "DVDD", 0.15, 0.5),
-            Mos("XMn1", NHV, "OB", "A", "VSS", 4.0, ng=2),
-            Mos("XMn2", NHV, "O", "AB", "VSS", 4.0, ng=2),
-            Mos("XMp1", PHV, "OB", "O", "AVDD", 0.3, 1.0),
-            Mos("XMp2", PHV, "O", "OB", "AVDD", 0.3, 1.0),
-            *inverter("XIo1", "OI", "O"),
-            *inverter("XIo2", "Y", "OI", wn=2.0, wp=4.0, ngp=2))
+    """DVDD inverter, cross-coupled level shifter on AVDD, and two output inverters.
+
+    Each pull-up of the shifter runs through an enable PMOS that a side chain
+    (E, EB) off the first output inverter opens before its node must rise and
+    shuts once the node has risen. The pull-downs, driven from DVDD, then meet
+    only the 0.3/1 um keepers that hold the nodes, so the pull-ups can be
+    strong. The order within each row sets the placement, which keeps O and OI
+    short."""
+    return (Mos("XIdn", NLV, "AB", "A", "VSS", 1.2, 0.13),
+            Mos("XIdp", PLV, "AB", "A", "DVDD", 10.0, 0.5, ng=5),
+            Mos("XMn1", NHV, "OB", "A", "VSS", 14.0, ng=7),
+            Mos("XMn2", NHV, "O", "AB", "VSS", 16.0, ng=8),
+            Mos("XMk1", PHV, "OB", "O", "AVDD", 0.3, 1.0),
+            Mos("XMk2", PHV, "O", "OB", "AVDD", 0.3, 1.0),
+            Mos("XMp2", PHV, "O", "OB", "P", 5.0, ng=2),
+            Mos("XMp1", PHV, "OB", "O", "PB", 1.5),
+            Mos("XMe2", PHV, "P", "E", "AVDD", 6.0, ng=2),
+            Mos("XMe1", PHV, "PB", "EB", "AVDD", 3.0),
+            *inverter("XIo1", "OI", "O", wn=1.0, wp=2.8),
+            *inverter("XIo2", "Y", "OI", wn=1.5, wp=4.0, ngp=2),
+            *inverter("XIe", "E", "OI", wn=0.3, wp=0.6),
+            *inverter("XIf", "EB", "E", wn=0.3, wp=0.6))
 
 
 CELLS = {cell.name: cell for cell in (

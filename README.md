@@ -32,6 +32,11 @@ The cells built so far are listed in the table below. `make layout` empties buil
 | dac6_switch_N | cascode and switch pair of a cell of N units, N = 1, 2, 4, 8 | see doc/dac6_cells.md |
 | dac6_cascode_1 | the reference unit's cascode, its drain brought out as CREF | see doc/dac6_cells.md |
 | dac6_bias | reference loop with IREF's mirrors, follower and sink, VCAS replica, one-shot, pre-charge replica and power-down | 149.9 um x 174.1 um, see doc/dac6_bias.md |
+| dac6_inv, dac6_buf, dac6_nand2, dac6_nor2 | thick-oxide inverter, buffer, NAND and NOR on AVDD | one row height of 21.40 um, see doc/dac6_logic_cells.md |
+| dac6_dff | master-slave flip-flop on the rising CLK edge, Q and QB | 27.46 um x 21.40 um |
+| dac6_driver | switch-pair driver, DP and DN never low together, both low in power-down | 28.55 um x 21.40 um |
+| dac6_rx | input receiver, a DVDD inverter under an AVDD level shifter | see doc/dac6_logic_cells.md |
+| dac6_logic_row | every logic cell abutted in two rows, the upper one flipped onto the shared AVDD rail, for DRC | 97.93 um x 42.80 um |
 
 ## 4. Mismatch fit
 
