@@ -11,7 +11,7 @@ make        # installs the package, sizes the unit, builds every layout and runs
 make test   # installs the package and runs the tests
 ```
 
-`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json.
+`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI runs it after sign-off.
 
 The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
 
@@ -58,4 +58,4 @@ kutsize cell --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95 --prove
 
 ## 6. Tests
 
-`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI.
+`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI. benches/rx.sp is the bench of the input receiver at 100 MHz, which signoff runs at every corner, and `python3 benches/rx_crossings.py` runs it once at its crossings, outside CI.
