@@ -72,7 +72,9 @@ def test_the_script_exits_non_zero_on_a_missing_deck(tmp_path, monkeypatch, caps
 
 
 def test_make_characterise_runs_the_script(tmp_path):
-    printed = subprocess.run(["make", "-n", "characterise", f"BUILD={tmp_path}", f"PYTHON={sys.executable}"],
+    # under make test, make -n would print its directory lines around the recipe
+    printed = subprocess.run(["make", "-n", "--no-print-directory", "characterise", f"BUILD={tmp_path}",
+                              f"PYTHON={sys.executable}"],
                              cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
     assert printed[-1] == f"{sys.executable} benches/logic_char.py"
 

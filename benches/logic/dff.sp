@@ -3,7 +3,7 @@ dac6_dff timing: clock-to-Q, capture of a pattern, setup and hold by bisection
 * dff.sp                dac6_dff clock-to-Q, setup and hold
 * ----------------------------------------------------------------------------
 
-* signoff supplies the models, the temperature, vdd and the extracted cells
+* benches/logic_char.py supplies the models, the temperature, vdd and the extracted cells
 
 * ============================================================================
 * Supply, clock and data
