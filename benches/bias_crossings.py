@@ -27,7 +27,8 @@ CELLS    = ("dac6_bias", "dac6_core")
 TIMEOUT  = 3600             # s, a run normally takes one to two minutes
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*([a-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", re.M | re.I)
+# a value ends its own line: an empty one must not take the next line's number
+PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"could not find|unknown (model|subckt)", re.I)
 

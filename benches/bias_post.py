@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([a-z_][\w]*)\s*=\s*({NUMBER})\s*$", re.M | re.I)
+# a value ends its own line: an empty one must not take the next line's number
+FIGURE = re.compile(rf"^[ \t]*([a-z_][\w]*)[ \t]*=[ \t]*({NUMBER})[ \t]*$", re.M | re.I)
 BAND_LSB = 0.5
 UNITS = 63                  # cells on at full scale, in LSB
 FINAL_AFTER = 1e-6          # the settled value is taken 1 us after PD falls

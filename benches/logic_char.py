@@ -36,7 +36,8 @@ UNITS = (("_converged", "flag"), ("_steps", "steps"), ("_errors", "errors"),
          ("_ns", "ns"), ("_ps", "ps"), ("_ff", "fF"), ("_na", "nA"), ("_ua", "uA"),
          ("_pct", "%"), ("_v", "V"))
 
-ASSIGNED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S*)", re.M | re.I)
+# a value ends its own line: an empty one must not take the next line's text
+ASSIGNED = re.compile(r"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*(\S*)", re.M | re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                    r"could not find|unknown (model|subckt)|unable to find definition|no such vector|"
                    r"measure .*failed|out of interval|is not valid", re.I)

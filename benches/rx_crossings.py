@@ -28,7 +28,8 @@ WORKERS  = 2
 TIMEOUT  = 1800             # s, a run normally takes under a minute
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*([a-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", re.M | re.I)
+# a value ends its own line: an empty one must not take the next line's number
+PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"could not find|unknown (model|subckt)|measure.*failed", re.I)
 

@@ -60,3 +60,9 @@ def test_a_figure_not_printed_is_a_miss():
     found = bias_crossings.misses(figures, ROWS)
     assert [(miss["figure"], miss["limit"]) for miss in found] == [("wake_ns", "printed")]
     assert math.isnan(found[0]["value"])
+
+
+def test_a_value_on_the_next_line_is_not_read():
+    found, absent = bias_crossings.printed("ipd_na =\n1.5\nvb_v = 1.0\n", ("ipd_na", "vb_v"))
+    assert found == {"vb_v": 1.0}
+    assert absent == ["ipd_na (0 times)"]

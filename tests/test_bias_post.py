@@ -516,6 +516,7 @@ GARBLED = {
     "value_not_a_number":  (nan_in_table,                    "vbe of q.xcore.x2 reads '-nan'"),
     "fall_twice":          (lambda: falls([FALL_LINE] * 2),  "pd_fall_s is printed 2 times"),
     "fall_missing":        (lambda: falls([]),               "pd_fall_s is printed 0 times"),
+    "fall_on_next_line":   (lambda: falls(["pd_fall_s =", "1.001e-07"]), "pd_fall_s is printed 0 times"),
     "raw_cut_at_a_value":  (lambda: cut_raw(-8),             "wake.raw holds"),
     "raw_cut_in_header":   (lambda: cut_raw(120),            "is not a binary raw file"),
     "raw_ascii":           (ascii_raw,                       "is not a binary raw file"),

@@ -126,8 +126,9 @@ FALL = "a_y_fall_4load_ns = 1.723436e-01\n"
     (LOG + "setup_converged = 0.000000e+00\n",                 "search setup did not converge"),
     (LOG + "setup_converged = yes\n",                          "search setup did not converge"),
     (LOG + "setup_converged = 1\nsetup_converged = 0\n",       "search setup did not converge"),
+    (LOG.replace(FALL, "a_y_fall_4load_ns =\n1.723436e-01\n"),  "'' is not a finite number"),
 ], ids=["missing", "twice", "garbled", "nan", "infinite", "error", "cut", "empty", "unconverged",
-        "unreadable_flag", "one_of_two_unconverged"])
+        "unreadable_flag", "one_of_two_unconverged", "value_on_the_next_line"])
 def test_a_bad_log_fails(text, words):
     found = problems(text)
     assert any(words in problem for problem in found), found

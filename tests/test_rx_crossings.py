@@ -178,6 +178,7 @@ GARBLED = {
     "figure_garbled":  (edited(r"^duty_pct = .*$", "duty_pct = 5O.3"),       "duty_pct (0 times)"),
     "figure_twice":    (edited(r"^(delay_rise_ns = .*)$", r"\1\n\1"),        "delay_rise_ns (2 times)"),
     "figure_nan":      (edited(r"^delay_rise_ns = .*$", "delay_rise_ns = nan"), "delay_rise_ns (0 times)"),
+    "value_next_line": (edited(r"^duty_pct = (.*)$", r"duty_pct =\n\1"),     "duty_pct (0 times)"),
     "measure_failed":  (edited(r"^(delay_fall_s\s*=.*)$", r"\1\nError: measure  delay_fall_s  (TRIG) : "
                                                           r"out of interval"), "ngspice reported 1 errors"),
 }
