@@ -94,6 +94,14 @@ LEAK = {"dac6_inv":    leakage("inv"),
         "dac6_driver": (*leakage("driver"), "driver_pd_a_low_na"),
         "dac6_rx":     leakage("rx", ("_avdd", "_dvdd"))}
 
+CAP = {"dac6_inv":    ("cin_inv_a_ff",),
+       "dac6_buf":    ("cin_buf_a_ff",),
+       "dac6_nand2":  ("cin_nand2_a_ff", "cin_nand2_b_ff"),
+       "dac6_nor2":   ("cin_nor2_a_ff", "cin_nor2_b_ff"),
+       "dac6_dff":    ("cin_dff_d_ff", "cin_dff_clk_ff"),
+       "dac6_driver": ("cin_driver_a_ff", "cin_driver_pd_ff"),
+       "dac6_rx":     ("cin_rx_a_ff",)}
+
 DECKS = (
     Deck("inv",    BENCHES / "inv.sp",    {"dac6_inv":    delays([("a", "y")])}),
     Deck("buf",    BENCHES / "buf.sp",    {"dac6_buf":    delays([("a", "y")])}),
@@ -103,6 +111,7 @@ DECKS = (
     Deck("dff",    BENCHES / "dff.sp",    {"dac6_dff":    DFF_FIGURES},
          frozenset(f"{search}_converged" for search in DFF_SEARCHES)),
     Deck("leak",   BENCHES / "leak.sp",   LEAK, frozenset({"dff_high_q_v"})),
+    Deck("cap",    BENCHES / "cap.sp",    CAP),
 )
 
 

@@ -252,3 +252,47 @@ def test_flip_flop_leakage_after_an_edge_matches_its_operating_point(leakage):
     for state in ("low", "high"):
         assert close(measured[f"dff_{state}_na"], found[f"{state}_na"])
         assert not close(2 * measured[f"dff_{state}_na"], found[f"{state}_na"])
+
+
+# ============================================================================
+# Input capacitance: dac6_inv at typ
+# ============================================================================
+
+# The pin's charge for a 10 mV step, held at either rail, gave 7.578 fF at typ
+# against 7.579 fF by the AC run of cap.sp; the bound keeps a factor of 2 out.
+CAP_TOLERANCE = 0.05
+
+
+def step_deck(kit, corner):
+    supply = corner.avdd
+    lines = ["dac6_inv input charge for a small step", *header(kit, corner), ".include cells.spice"]
+    for index, level in enumerate((0.0, supply)):
+        lines += [f"Va{index} a{index} 0 PWL(0 {level} 5n {level} 6n {level + 0.01})",
+                  f"X{index} a{index} y{index} avdd 0 dac6_inv"]
+    lines += [f"Vavdd avdd 0 {supply}", ".control", "tran 5p 40n",
+              "let q0 = -integ(i(va0))", "let q1 = -integ(i(va1))",
+              "let last = length(time) - 1",
+              "let step_cap_ff = (q0[last] + q1[last]) / 2 / 0.01 * 1e15",
+              "print step_cap_ff", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def capacitance(kit, extracted):
+    cells = "".join(extracted[cell] + "\n" for cell in logic_char.CELLS)
+    measured = bench(kit, "cap", "typ", cells)
+    found = spice.run(step_deck(kit, CORNERS["typ"]), RUNS / "cap_step", kit,
+                      files={"cells.spice": extracted["dac6_inv"]})
+    print(f"\ndac6_inv A at typ: {measured['cin_inv_a_ff']:.3f} fF by AC, {found['step_cap_ff']:.3f} fF by a step")
+    return measured["cin_inv_a_ff"], found["step_cap_ff"]
+
+
+def test_input_capacitance_matches_the_step_charge(capacitance):
+    by_ac, by_step = capacitance
+    assert abs(by_ac / by_step - 1) <= CAP_TOLERANCE
+
+
+def test_input_capacitance_twice_or_halved_fails(capacitance):
+    by_ac, by_step = capacitance
+    for wrong in (2 * by_ac, by_ac / 2):
+        assert abs(wrong / by_step - 1) > CAP_TOLERANCE

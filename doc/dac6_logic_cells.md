@@ -44,7 +44,7 @@ The driver turns one flip-flop output into the gate pair of a switch pair. Two N
 
 ## 4. Delays
 
-The delays were measured by `python3 benches/logic_char.py --jobs 6`, the script of `make characterise` (28 runs, every deck of benches/logic at the four corners of the specification) on the netlists that `signoff extract` wrote from the layouts of commit c7eb99b. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
+The delays were measured by `python3 benches/logic_char.py --jobs 4`, the script of `make characterise` (32 runs, every deck of benches/logic at the four corners of the specification) on the netlists that `signoff extract` wrote from the layouts of commit c7eb99b, with the decks of benches/logic as committed with this document. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
 
 | Cell | Arc | 1 load, slow | 4 loads, slow | 1 load, typ | 4 loads, typ |
 |---|---|---|---|---|---|
@@ -60,6 +60,20 @@ The delays were measured by `python3 benches/logic_char.py --jobs 6`, the script
 On these arcs the fast corner (ff, 3.6 V, -40 C) is 23% to 30% faster than typ, and the hot corner (ff, 3.6 V, 125 C) lies within -4% to +7% of typ. build/reports/dac6_cells.json holds every figure at every corner.
 
 The driver's falling output always follows the other output's rise, so it is the slower edge by design. The higher of DP and DN never falls below 2.62 V during a transition at any corner with four loads (2.87 V with one), so the two switches are never off together. While PD is high, both outputs stay at or below 18 mV whatever A does, and both are below 10% of AVDD within 0.34 ns of PD rising at slow with one load (0.74 ns with four). A to DN is one stage shorter than A to DP, so the rising edges differ by 0.16 ns at slow.
+
+The input capacitance of every pin, from benches/logic/cap.sp in the same run, is given in the table below in fF. Each pin is read by a 1 V AC source at 1 MHz with the pin held at VSS and at its supply, and the figure is the mean of the two. Outputs are left open. The other input of dac6_nand2 is held high and that of dac6_nor2 low, D is read with CLK low, CLK with D low, A of the driver with PD low, and PD with A low.
+
+| Cell | Pin | typ | slow | fast | hot |
+|---|---|---|---|---|---|
+| dac6_inv | A | 7.58 | 7.51 | 7.68 | 7.73 |
+| dac6_buf | A | 7.59 | 7.52 | 7.69 | 7.75 |
+| dac6_nand2 | A, B | 9.03, 8.93 | 8.94, 8.84 | 9.17, 9.07 | 9.26, 9.19 |
+| dac6_nor2 | A, B | 9.36, 10.03 | 9.24, 9.90 | 9.52, 10.18 | 9.63, 10.26 |
+| dac6_dff | D, CLK | 24.41, 7.45 | 24.63, 7.38 | 24.35, 7.55 | 24.64, 7.61 |
+| dac6_driver | A, PD | 16.39, 22.83 | 16.22, 22.64 | 16.60, 23.16 | 16.77, 23.42 |
+| dac6_rx | A | 67.27 | 65.43 | 69.11 | 68.99 |
+
+D of the flip-flop carries the open master's node behind its input gate, and A of the receiver the two wide pull-downs of its DVDD inverter and shifter.
 
 ## 5. Flip-flop timing
 
@@ -150,6 +164,7 @@ The figures of sections 4 to 7 are checked against second measurements by the te
 | Figure | Second measurement | Result |
 |---|---|---|
 | dac6_inv, output fall into four loads, typ (tests/test_logic_hand.py) | C dV / I, with the node's capacitance from an AC run (36.4 fF and 34.1 fF at the two rails) and twice the A-to-Y capacitance, and the mean NMOS current from operating points at VDS = 3.3 V and 1.65 V (533 uA and 490 uA) | 172.3 ps against 135.3 ps, ratio 1.27, accepted within 1.10 to 1.45; the rise gives 1.25 |
+| input capacitance of dac6_inv, typ (tests/test_logic_hand.py) | the charge that a 10 mV step draws into A held at either rail, from a transient run | 7.578 fF against 7.579 fF, accepted within 5% |
 | leakage of dac6_inv and dac6_dff at hot (tests/test_logic_hand.py) | a single off device with the extracted parameters, and the flip-flop held in one state at an operating point | within 5% |
 | setup of dac6_dff, typ (tests/test_dff_search.py) | a sweep of the D edge over 40 points 5 ps apart, by the same 10% rule | 0.22 ps and 0.31 ps from the search, accepted within 1 ps |
 | clock-to-Q of dac6_dff, typ (tests/test_dff_search.py) | a second run with a PWL stimulus and plain trig and targ measures | within 0.001 ps, accepted within 1 ps |
