@@ -5,7 +5,6 @@
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,21 +13,18 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kutsize.kit import CROSSINGS, Kit  # noqa: E402
+from crossings import (BUILD, CONFIG, ROOT, RunFailure, deck,  # noqa: E402
+                       extracted_cells as extract_cells, post_script as run_post, printed, simulate)
 
-BUILD    = ROOT / "build"
 RUNS     = BUILD / "crossings"
 REPORT   = BUILD / "reports" / "bias_crossings.json"
-CONFIG   = "signoff/dac6.toml"
 CELLS    = ("dac6_bias", "dac6_core")
 TIMEOUT  = 3600             # s, a run normally takes one to two minutes
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# a value ends its own line: an empty one must not take the next line's number
-PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"could not find|unknown (model|subckt)", re.I)
 
@@ -71,10 +67,6 @@ def limits(config=ROOT / CONFIG):
     return found
 
 
-class RunFailure(Exception):
-    pass
-
-
 def misses(figures, rows):
     """Each row that a run's figures break, with the amount past its bound, as signoff judges it."""
     found = []
@@ -94,111 +86,21 @@ def misses(figures, rows):
 
 
 # ============================================================================
-# Cells
-# ============================================================================
-
-def extracted_cells():
-    """The extracted bias and core, drawn first if a layout is missing."""
-    if not all((BUILD / "gds" / f"{cell}.gds").is_file() for cell in CELLS):
-        subprocess.run(["make", "layout"], cwd=ROOT, check=True)
-
-    # the extraction goes to a folder of its own so that the sign-off's copies stay as they are
-    target = RUNS / "extracted"
-    subprocess.run(["signoff", "extract", CONFIG, *CELLS, "--to", str(target),
-                    "--out", str(RUNS / "extract")], cwd=ROOT, check=True)
-
-    parts = ["* The cells of bench bias"]
-    for cell in CELLS:
-        path = target / f"{cell}.spice"
-        if not path.is_file():
-            raise RunFailure(f"signoff extract wrote no {path}")
-        parts.append(path.read_text().rstrip("\n") + "\n")
-    return "\n".join(parts) + "\n"
-
-
-# ============================================================================
-# Decks
-# ============================================================================
-
-def header(kit, corner):
-    diode = {"ss": "dio_ss", "ff": "dio_ff", "tt": "dio_tt"}[corner.mos]
-    sections = [("cornerMOSlv.lib", f"mos_{corner.mos}"),
-                ("cornerMOShv.lib", f"mos_{corner.mos}"),
-                ("cornerRES.lib",   f"res_{corner.passive}"),
-                ("cornerCAP.lib",   f"cap_{corner.passive}"),
-                ("cornerHBT.lib",   f"hbt_{corner.passive}"),
-                ("cornerDIO.lib",   diode)]
-    return [f"* run at {corner.name}: mos {corner.mos}, passives {corner.passive}, "
-            f"{corner.avdd} V, {corner.temp} C",
-            *(kit.section(library, name) for library, name in sections),
-            f".include {kit.models / 'sg13g2_bondpad.lib'}",
-            ".option seed=1",
-            f".temp {corner.temp}",
-            f".param vdd={corner.avdd}",
-            f".param dvdd={corner.dvdd}",
-            ".include cells.spice"]
-
-
-def deck(kit, corner, bench):
-    # the title line of the bench gives way to the header's
-    body = bench.splitlines()[1:]
-    text = "\n".join(header(kit, corner) + body) + "\n"
-    return text.replace("$ROOT", str(ROOT))
-
-
-# ============================================================================
 # Runs
 # ============================================================================
 
-def printed(text, names):
-    """Named figures that a log prints exactly once as 'name = number', and the names it does not."""
-    found, absent = {}, []
-    for name in names:
-        values = [value for key, value in PRINTED.findall(text) if key.lower() == name]
-        if len(values) == 1:
-            found[name] = float(values[0])
-        else:
-            absent.append(f"{name} ({len(values)} times)")
-    return found, absent
+def extracted_cells():
+    return extract_cells(CELLS, RUNS, "bias")
 
 
 def post_script(folder):
-    result = subprocess.run(["python3", "benches/bias_post.py"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=folder.name),
-                            capture_output=True, text=True)
-    (folder / "post.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        message = (result.stderr.strip() or result.stdout.strip()).splitlines()
-        raise RunFailure(message[-1] if message else f"bias_post.py exited with {result.returncode}")
-    found = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
-    if not found:
-        raise RunFailure("bias_post.py printed no figure")
-    return found
+    return run_post(folder, "bias_post.py")
 
 
 def run(kit, corner, bench, cells):
     """One crossing in its own folder: its figures, what went wrong, and the seconds ngspice took."""
     folder = RUNS / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("run.log", "wake.raw", "post.log"):
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    (folder / "run.sp").write_text(deck(kit, corner, bench))
-    (folder / "cells.spice").write_text(cells)
-    problems = []
-
-    # simulation
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        if result.returncode != 0:
-            problems.append(f"ngspice exited with {result.returncode}")
-    except subprocess.TimeoutExpired:
-        problems.append(f"ngspice ran past {TIMEOUT} s")
-    seconds = time.monotonic() - started
+    problems, seconds = simulate(kit, folder, deck(kit, corner, bench), cells, "wake.raw", TIMEOUT)
     log = (folder / "run.log").read_text(errors="replace")
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
@@ -305,3 +207,4 @@ def main():
 
 if __name__ == "__main__":
     sys.exit(main())
+

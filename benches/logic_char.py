@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from bias_crossings import deck as corner_deck  # noqa: E402
+from crossings import deck as corner_deck  # noqa: E402
 from kutsize import cores  # noqa: E402
 from kutsize.kit import CORNERS, Kit, KitError  # noqa: E402
 

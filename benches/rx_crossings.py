@@ -5,7 +5,6 @@
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,22 +13,19 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kutsize.kit import Corner, Kit  # noqa: E402
+from crossings import (BUILD, CONFIG, ROOT, RunFailure, deck,  # noqa: E402
+                       extracted_cells as extract_cells, post_script as run_post, printed, simulate)
 
-BUILD    = ROOT / "build"
 RUNS     = BUILD / "rx_crossings"
 REPORT   = BUILD / "reports" / "rx_crossings.json"
-CONFIG   = "signoff/dac6.toml"
 CELLS    = ("dac6_rx", "dac6_buf")
 WORKERS  = 2
 TIMEOUT  = 1800             # s, a run normally takes under a minute
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# a value ends its own line: an empty one must not take the next line's number
-PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"could not find|unknown (model|subckt)|measure.*failed", re.I)
 
@@ -64,10 +60,6 @@ COLUMNS = (
     ("missed",        "missed",        1.0, "{:.0f}"),
     ("edges",         "edges",         1.0, "{:.0f}"),
 )
-
-
-class RunFailure(Exception):
-    pass
 
 
 def limits(config=ROOT / CONFIG):
@@ -119,86 +111,15 @@ def worst(results):
 
 
 # ============================================================================
-# Cells
-# ============================================================================
-
-def extracted_cells():
-    """The extracted receiver and its load, drawn first if a layout is missing."""
-    if not all((BUILD / "gds" / f"{cell}.gds").is_file() for cell in CELLS):
-        subprocess.run(["make", "layout"], cwd=ROOT, check=True)
-
-    # the extraction goes to a folder of its own so that the sign-off's copies stay as they are
-    target = RUNS / "extracted"
-    subprocess.run(["signoff", "extract", CONFIG, *CELLS, "--to", str(target),
-                    "--out", str(RUNS / "extract")], cwd=ROOT, check=True)
-
-    parts = ["* The cells of bench rx"]
-    for cell in CELLS:
-        path = target / f"{cell}.spice"
-        if not path.is_file():
-            raise RunFailure(f"signoff extract wrote no {path}")
-        parts.append(path.read_text().rstrip("\n") + "\n")
-    return "\n".join(parts) + "\n"
-
-
-# ============================================================================
-# Decks
-# ============================================================================
-
-def header(kit, corner):
-    diode = {"ss": "dio_ss", "ff": "dio_ff"}.get(corner.mos, "dio_tt")
-    sections = [("cornerMOSlv.lib", f"mos_{corner.mos}"),
-                ("cornerMOShv.lib", f"mos_{corner.mos}"),
-                ("cornerRES.lib",   f"res_{corner.passive}"),
-                ("cornerCAP.lib",   f"cap_{corner.passive}"),
-                ("cornerHBT.lib",   f"hbt_{corner.passive}"),
-                ("cornerDIO.lib",   diode)]
-    return [f"* run at {corner.name}: mos {corner.mos}, passives {corner.passive}, "
-            f"AVDD {corner.avdd} V, DVDD {corner.dvdd} V, {corner.temp} C",
-            *(kit.section(library, name) for library, name in sections),
-            f".include {kit.models / 'sg13g2_bondpad.lib'}",
-            ".option seed=1",
-            f".temp {corner.temp}",
-            f".param vdd={corner.avdd}",
-            f".param dvdd={corner.dvdd}",
-            ".include cells.spice"]
-
-
-def deck(kit, corner, bench):
-    # the title line of the bench gives way to the header's
-    body = bench.splitlines()[1:]
-    text = "\n".join(header(kit, corner) + body) + "\n"
-    return text.replace("$ROOT", str(ROOT))
-
-
-# ============================================================================
 # Runs
 # ============================================================================
 
-def printed(text, names):
-    """Named figures that a log prints exactly once as 'name = number', and the names it does not."""
-    found, absent = {}, []
-    for name in names:
-        values = [value for key, value in PRINTED.findall(text) if key.lower() == name]
-        if len(values) == 1:
-            found[name] = float(values[0])
-        else:
-            absent.append(f"{name} ({len(values)} times)")
-    return found, absent
+def extracted_cells():
+    return extract_cells(CELLS, RUNS, "rx")
 
 
 def post_script(folder):
-    result = subprocess.run(["python3", "benches/rx_post.py"], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=folder.name),
-                            capture_output=True, text=True)
-    (folder / "post.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        message = (result.stderr.strip() or result.stdout.strip()).splitlines()
-        raise RunFailure(message[-1] if message else f"rx_post.py exited with {result.returncode}")
-    found = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
-    if not found:
-        raise RunFailure("rx_post.py printed no figure")
-    return found
+    return run_post(folder, "rx_post.py")
 
 
 def read_run(folder):
@@ -232,26 +153,7 @@ def read_run(folder):
 def run(kit, corner, bench, cells):
     """One crossing in its own folder: its figures, what went wrong, and the seconds ngspice took."""
     folder = RUNS / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("run.log", "rx.raw", "post.log"):
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    (folder / "run.sp").write_text(deck(kit, corner, bench))
-    (folder / "cells.spice").write_text(cells)
-    problems = []
-
-    # simulation
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        if result.returncode != 0:
-            problems.append(f"ngspice exited with {result.returncode}")
-    except subprocess.TimeoutExpired:
-        problems.append(f"ngspice ran past {TIMEOUT} s")
-    seconds = time.monotonic() - started
+    problems, seconds = simulate(kit, folder, deck(kit, corner, bench), cells, "rx.raw", TIMEOUT)
     figures, found = read_run(folder)
     return figures, problems + found, seconds
 
@@ -355,3 +257,4 @@ def main():
 
 if __name__ == "__main__":
     sys.exit(main())
+

@@ -16,7 +16,7 @@ from kutsize.layout import bias
 from kutsize.runner import Job, run_all
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bias_crossings  # noqa: E402
+import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias.sp"
@@ -41,7 +41,7 @@ def cells_text():
 
 def bench_deck(kit, corner):
     """benches/bias.sp with the header that signoff writes, as the crossings script builds it."""
-    return bias_crossings.deck(kit, corner, DECK.read_text())
+    return crossings.deck(kit, corner, DECK.read_text())
 
 
 def segment_count():

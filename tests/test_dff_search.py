@@ -13,7 +13,7 @@ from kutsize import spice
 from kutsize.kit import CORNERS
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bias_crossings  # noqa: E402
+import crossings  # noqa: E402
 import logic_char  # noqa: E402
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -147,7 +147,7 @@ def narrow_deck(resolution):
 
 def simulate(kit, cells, text, name):
     folder = RUNS / name
-    spice.run(bias_crossings.deck(kit, CORNERS["typ"], text), folder, kit, files={"cells.spice": cells})
+    spice.run(crossings.deck(kit, CORNERS["typ"], text), folder, kit, files={"cells.spice": cells})
     return (folder / "ngspice.out").read_text()
 
 

@@ -12,7 +12,7 @@ from kutsize import spice
 from kutsize.kit import CORNERS
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bias_crossings  # noqa: E402
+import crossings  # noqa: E402
 import logic_char  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,7 +49,7 @@ def device(netlist, model):
 
 def header(kit, corner):
     # the header that the script puts ahead of a deck, without its cells
-    return [line for line in bias_crossings.header(kit, corner) if line != ".include cells.spice"]
+    return [line for line in crossings.header(kit, corner) if line != ".include cells.spice"]
 
 
 def bench(kit, name, corner, cells):

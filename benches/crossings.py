@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------------
+# crossings.py          decks, cells and logs of the crossing scripts
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parents[1]
+BUILD  = ROOT / "build"
+CONFIG = "signoff/dac6.toml"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a value ends its own line: an empty one must not take the next line's number
+PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
+
+
+class RunFailure(Exception):
+    pass
+
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+def extracted_cells(cells, runs, bench):
+    """The extracted cells of a bench, drawn first if a layout is missing."""
+    if not all((BUILD / "gds" / f"{cell}.gds").is_file() for cell in cells):
+        subprocess.run(["make", "layout"], cwd=ROOT, check=True)
+
+    # the extraction goes to a folder of its own so that the sign-off's copies stay as they are
+    target = runs / "extracted"
+    subprocess.run(["signoff", "extract", CONFIG, *cells, "--to", str(target),
+                    "--out", str(runs / "extract")], cwd=ROOT, check=True)
+
+    parts = [f"* The cells of bench {bench}"]
+    for cell in cells:
+        path = target / f"{cell}.spice"
+        if not path.is_file():
+            raise RunFailure(f"signoff extract wrote no {path}")
+        parts.append(path.read_text().rstrip("\n") + "\n")
+    return "\n".join(parts) + "\n"
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def header(kit, corner):
+    diode = {"ss": "dio_ss", "ff": "dio_ff"}.get(corner.mos, "dio_tt")
+    sections = [("cornerMOSlv.lib", f"mos_{corner.mos}"),
+                ("cornerMOShv.lib", f"mos_{corner.mos}"),
+                ("cornerRES.lib",   f"res_{corner.passive}"),
+                ("cornerCAP.lib",   f"cap_{corner.passive}"),
+                ("cornerHBT.lib",   f"hbt_{corner.passive}"),
+                ("cornerDIO.lib",   diode)]
+    return [f"* run at {corner.name}: mos {corner.mos}, passives {corner.passive}, "
+            f"AVDD {corner.avdd} V, DVDD {corner.dvdd} V, {corner.temp} C",
+            *(kit.section(library, name) for library, name in sections),
+            f".include {kit.models / 'sg13g2_bondpad.lib'}",
+            ".option seed=1",
+            f".temp {corner.temp}",
+            f".param vdd={corner.avdd}",
+            f".param dvdd={corner.dvdd}",
+            ".include cells.spice"]
+
+
+def deck(kit, corner, bench):
+    # the title line of the bench gives way to the header's
+    body = bench.splitlines()[1:]
+    text = "\n".join(header(kit, corner) + body) + "\n"
+    return text.replace("$ROOT", str(ROOT))
+
+
+# ============================================================================
+# Runs and logs
+# ============================================================================
+
+def simulate(kit, folder, text, cells, raw, timeout):
+    """One deck in its own folder, one ngspice thread: what went wrong, and the seconds it took."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("run.log", raw, "post.log"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    (folder / "run.sp").write_text(text)
+    (folder / "cells.spice").write_text(cells)
+    problems = []
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        if result.returncode != 0:
+            problems.append(f"ngspice exited with {result.returncode}")
+    except subprocess.TimeoutExpired:
+        problems.append(f"ngspice ran past {timeout} s")
+    return problems, time.monotonic() - started
+
+
+def printed(text, names):
+    """Named figures that a log prints exactly once as 'name = number', and the names it does not."""
+    found, absent = {}, []
+    for name in names:
+        values = [value for key, value in PRINTED.findall(text) if key.lower() == name]
+        if len(values) == 1:
+            found[name] = float(values[0])
+        else:
+            absent.append(f"{name} ({len(values)} times)")
+    return found, absent
+
+
+def post_script(folder, script):
+    """The figures that a bench's post script prints for the run in folder."""
+    result = subprocess.run(["python3", f"benches/{script}"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=folder.name),
+                            capture_output=True, text=True)
+    (folder / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        message = (result.stderr.strip() or result.stdout.strip()).splitlines()
+        raise RunFailure(message[-1] if message else f"{script} exited with {result.returncode}")
+    found = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
+    if not found:
+        raise RunFailure(f"{script} printed no figure")
+    return found
