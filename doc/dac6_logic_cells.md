@@ -59,7 +59,7 @@ The delays were measured by `python3 benches/logic_char.py --jobs 4`, the script
 
 On these arcs the fast corner (ff, 3.6 V, -40 C) is 23% to 30% faster than typ, and the hot corner (ff, 3.6 V, 125 C) lies within -4% to +7% of typ. build/reports/dac6_cells.json holds every figure at every corner.
 
-The driver's falling output always follows the other output's rise, so it is the slower edge by design. The higher of DP and DN never falls below 2.62 V during a transition at any corner with four loads (2.87 V with one), so the two switches are never off together. While PD is high, both outputs stay at or below 18 mV whatever A does, and both are below 10% of AVDD within 0.34 ns of PD rising at slow with one load (0.74 ns with four). A to DN is one stage shorter than A to DP, so the rising edges differ by 0.16 ns at slow.
+The driver's falling output always follows the other output's rise, so it is the slower edge by design. The higher of DP and DN never falls below 2.62 V during a transition at any corner with four loads (2.87 V with one), so the two switches are never off together. While PD is high, both outputs stay at or below 18 mV whatever A does, and both are below 10% of AVDD within 0.34 ns of PD rising at slow with one load (0.74 ns with four). A to DN is one stage shorter than A to DP, so the rising edges differ by 0.16 ns at slow. The falling output crosses AVDD/2 0.36 ns after the rising one at typ and 0.55 ns after it at slow (one load), so both switches of a pair conduct together for that long. The settling estimate of the plan assumed 50 ps of such overlap, so the overlap adds to the glitch area of dac6 and is to be measured there.
 
 The input capacitance of every pin, from benches/logic/cap.sp in the same run, is given in the table below in fF. Each pin is read by a 1 V AC source at 1 MHz with the pin held at VSS and at its supply, and the figure is the mean of the two. Outputs are left open. The other input of dac6_nand2 is held high and that of dac6_nor2 low, D is read with CLK low, CLK with D low, A of the driver with PD low, and PD with A low.
 
