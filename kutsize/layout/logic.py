@@ -104,9 +104,10 @@ def receiver():
     shuts once the node has risen. The pull-downs, driven from DVDD, then meet
     only the 0.3/1 um keepers that hold the nodes, so the pull-ups can be
     strong. The order within each row sets the placement, which keeps O and OI
-    short."""
+    short. The DVDD PMOS is 8 um wide, so that its off current at hot stays
+    under 12.5 nA, the share of one receiver in the 100 nA of the DVDD inverters."""
     return (Mos("XIdn", NLV, "AB", "A", "VSS", 1.2, 0.13),
-            Mos("XIdp", PLV, "AB", "A", "DVDD", 10.0, 0.5, ng=5),
+            Mos("XIdp", PLV, "AB", "A", "DVDD", 8.0, 0.5, ng=4),
             Mos("XMn1", NHV, "OB", "A", "VSS", 14.0, ng=7),
             Mos("XMn2", NHV, "O", "AB", "VSS", 16.0, ng=8),
             Mos("XMk1", PHV, "OB", "O", "AVDD", 0.3, 1.0),
