@@ -201,7 +201,9 @@ def test_garbled_raw():
 # One run of the bench on the extracted receiver at typ. The deck's meas
 # takes the eighth period; the edges read here from rx.raw must give the same
 # delays there, and the ninth period the same again, to show it settled.
-SAME = 2e-12               # s, two readings of one interpolated crossing
+# The two readings agreed within 1 fs at typ, where rise and fall differ by
+# 8 ps, so the bound is kept well under a quarter of that difference.
+SAME = 1e-13               # s, two readings of one interpolated crossing
 
 
 def extracted_pair(folder):

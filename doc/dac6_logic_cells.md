@@ -22,7 +22,7 @@ The cells, their functions and their outlines are listed in the table below. Eve
 | dac6_nor2 | A B Y AVDD VSS | two-input NOR | 6.82 um x 21.40 um |
 | dac6_dff | D CLK Q QB AVDD VSS | master-slave flip-flop on the rising CLK edge, true and complementary outputs | 27.46 um x 21.40 um |
 | dac6_driver | A PD DP DN AVDD VSS | switch-pair driver, DP = A and DN = not A, never low together, both low while PD is high | 28.55 um x 21.40 um |
-| dac6_rx | A Y DVDD AVDD VSS | input receiver from DVDD to AVDD, Y = A | 36.35 um x 21.40 um |
+| dac6_rx | A Y DVDD AVDD VSS | input receiver from DVDD to AVDD, Y = A | 35.47 um x 21.40 um |
 
 ## 3. Circuits
 
@@ -44,7 +44,7 @@ The driver turns one flip-flop output into the gate pair of a switch pair. Two N
 
 ## 4. Delays
 
-The delays were measured by `python3 benches/logic_char.py --jobs 4`, the script of `make characterise` (32 runs, every deck of benches/logic at the four corners of the specification) on the netlists that `signoff extract` wrote from the layouts of commit c7eb99b, with the decks of benches/logic as committed with this document. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
+The delays were measured by `python3 benches/logic_char.py --jobs 6`, the script of `make characterise` (32 runs, every deck of benches/logic at the four corners of the specification), on the netlists that `signoff extract` wrote from the layouts of commit 44be1b1. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
 
 | Cell | Arc | 1 load, slow | 4 loads, slow | 1 load, typ | 4 loads, typ |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The input capacitance of every pin, from benches/logic/cap.sp in the same run, i
 | dac6_nor2 | A, B | 9.36, 10.03 | 9.24, 9.90 | 9.52, 10.18 | 9.63, 10.26 |
 | dac6_dff | D, CLK | 24.41, 7.45 | 24.63, 7.38 | 24.35, 7.55 | 24.64, 7.61 |
 | dac6_driver | A, PD | 16.39, 22.83 | 16.22, 22.64 | 16.60, 23.16 | 16.77, 23.42 |
-| dac6_rx | A | 67.27 | 65.43 | 69.11 | 68.99 |
+| dac6_rx | A | 59.59 | 57.97 | 61.24 | 61.20 |
 
 D of the flip-flop carries the open master's node behind its input gate, and A of the receiver the two wide pull-downs of its DVDD inverter and shifter.
 
@@ -105,24 +105,24 @@ benches/logic/leak.sp reads the supply current of each cell, fed from a source o
 | dac6_dff | 1.95 | 1.95 |
 | dac6_driver | 2.71 | 2.54 (2.49 with PD high and A low) |
 | dac6_rx, AVDD | 4.27 | 4.15 |
-| dac6_rx, DVDD | 11.53 | 13.93 |
+| dac6_rx, DVDD | 10.98 | 11.15 |
 
-Ten drivers, ten flip-flops and eight receivers draw 81 nA from AVDD at hot, inside the 200 nA that the leakage split gives the hv logic, level shifters and drivers. The eight receivers' DVDD inverters draw 111 nA with every input high, over their 100 nA share. The DVDD inverter of dac6_rx is 1.2 um (NMOS) and 10 um (PMOS) wide, not minimum width, because at minimum width the receiver took 2.8 ns to 3.3 ns at slow (section 7). This miss is listed in signoff/pending as kutsize:miss:rx_dvdd_leakage.
+Ten drivers, ten flip-flops and eight receivers draw 81 nA from AVDD at hot, inside the 200 nA that the leakage split gives the hv logic, level shifters and drivers. The eight receivers' DVDD inverters draw 88 nA with every input low and 89 nA with every input high, inside their 100 nA share. Their devices are wider than the minimum that the leakage split assumed, for the receiver's delay (section 7).
 
 ## 7. Receiver
 
-dac6_rx turns a DVDD-level input into an AVDD-level output. The inverter XIdn and XIdp on DVDD (sg13_lv_nmos 1.2 um, L = 0.13 um, and sg13_lv_pmos 10 um in five fingers, L = 0.5 um) gives AB. The pull-downs XMn1 (14 um, gate A) and XMn2 (16 um, gate AB) are sg13_hv_nmos with a gate drive of DVDD only, 22 uA/um at the slow corner. Each node of the cross-coupled pair, OB and O, is pulled up by a PMOS gated by the other node (XMp1, 1.5 um, and XMp2, 5 um) in series with an enable PMOS (XMe1, 3 um, and XMe2, 6 um). The enables are driven by a side chain, E and EB, from the first output inverter. They open before their node must rise and shut once it has risen, so a pull-down meets only the 0.3 um x 1 um keeper (XMk1, XMk2) that holds the node, and the pull-ups can be strong. The output inverters XIo1 (O to OI) and XIo2 (OI to Y) drive the load.
+dac6_rx turns a DVDD-level input into an AVDD-level output. The inverter XIdn and XIdp on DVDD (sg13_lv_nmos 1.2 um, L = 0.13 um, and sg13_lv_pmos 8 um in four fingers, L = 0.5 um) gives AB. These are wider than the minimum, because at minimum width the receiver took 2.8 ns to 3.3 ns at slow. The PMOS is the widest that keeps the receiver's DVDD leakage at hot under 12.5 nA, its share of the 100 nA of eight DVDD inverters. The pull-downs XMn1 (14 um, gate A) and XMn2 (16 um, gate AB) are sg13_hv_nmos with a gate drive of DVDD only, 22 uA/um at the slow corner. Each node of the cross-coupled pair, OB and O, is pulled up by a PMOS gated by the other node (XMp1, 1.5 um, and XMp2, 5 um) in series with an enable PMOS (XMe1, 3 um, and XMe2, 6 um). The enables are driven by a side chain, E and EB, from the first output inverter. They open before their node must rise and shut once it has risen, so a pull-down meets only the 0.3 um x 1 um keeper (XMk1, XMk2) that holds the node, and the pull-ups can be strong. The output inverters XIo1 (O to OI) and XIo2 (OI to Y) drive the load.
 
-The bench benches/rx.sp drives the extracted receiver with an ideal 100 MHz square wave from 0 V to DVDD with 100 ps edges and loads it with the input of a dac6_buf, whose input draws 1.5% more charge per edge than the CLK pin of dac6_dff. Delays and duty cycle are read on the eighth period, and benches/rx_post.py counts the input edges of the run that Y does not follow within half a period. signoff judges the rows in the table below at the four corners on the extracted netlist (`signoff run signoff/dac6.toml` at commit c7eb99b).
+The bench benches/rx.sp drives the extracted receiver with an ideal 100 MHz square wave from 0 V to DVDD with 100 ps edges and loads it with the input of a dac6_buf, whose input draws 1.5% more charge per edge than the CLK pin of dac6_dff. Delays and duty cycle are read on the eighth period, and benches/rx_post.py counts the input edges of the run that Y does not follow within half a period. signoff judges the rows in the table below at the four corners on the extracted netlist (`signoff run signoff/dac6.toml` at commit 44be1b1).
 
 | Row | Limit | typ | slow | fast | hot |
 |---|---|---|---|---|---|
-| rx_delay_rise (stretch) | at most 0.5 ns | 0.438 | 0.722 | 0.303 | 0.414 |
-| rx_delay_fall (stretch) | at most 0.5 ns | 0.415 | 0.709 | 0.273 | 0.378 |
-| rx_duty | 40% to 60% | 49.77 | 49.87 | 49.70 | 49.64 |
+| rx_delay_rise (stretch) | at most 0.5 ns | 0.439 | 0.725 | 0.302 | 0.414 |
+| rx_delay_fall (stretch) | at most 0.5 ns | 0.431 | 0.735 | 0.283 | 0.391 |
+| rx_duty | 40% to 60% | 49.92 | 50.10 | 49.81 | 49.77 |
 | rx_missed | 0 | 0 | 0 | 0 | 0 |
 
-The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget at slow, and it is missed at slow by 0.22 ns. The delay rows are stretch rows, and the miss is listed as kutsize:miss:rx_delay. The falling edge passes four stages (AB 118 ps, O 278 ps, OI 215 ps and Y 100 ps at slow), and the pull-down of O is the slow one, with about 40 fF on O, 16 fF of it wiring. The sizing attempts are listed in the table below, each at slow on extracted netlists, rise and fall.
+The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget at slow, and it is missed at slow by 0.23 ns. The delay rows are stretch rows, and the miss is listed as kutsize:miss:rx_delay. The falling edge passes four stages (AB 118 ps, O 278 ps, OI 215 ps and Y 100 ps at slow, read with the DVDD PMOS at 10 um), and the pull-down of O is the slow one, with about 40 fF on O, 16 fF of it wiring. The sizing attempts are listed in the table below, each at slow on the extracted receiver and load, rise and fall, from design runs of benches/rx.sp whose scripts were not kept.
 
 | Attempt | Delay at slow |
 |---|---|
@@ -130,32 +130,34 @@ The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget 
 | the same, pull-downs 14 um and 16 um, DVDD inverter 1.2 um and 10 um, 1 um pull-ups | 0.95 ns / 0.68 ns |
 | the same with 2 um pull-ups | 0.83 ns / 0.84 ns |
 | enabled pull-ups switched off from Y and its inverse (31 sizings) | 0.80 ns at best |
-| enabled pull-ups switched off from the side chain E and EB, the cell as drawn | 0.72 ns / 0.71 ns |
+| enabled pull-ups switched off from the side chain E and EB, DVDD PMOS 10 um | 0.72 ns / 0.71 ns, with 13.9 nA of DVDD leakage at hot |
+| the same with the DVDD PMOS 8 um, the cell as drawn | 0.72 ns / 0.73 ns, with 11.1 nA |
+| the same with the DVDD PMOS 8 um at L = 0.6 um, or 10 um at L = 0.6 um or 0.8 um | 0.79 ns, 0.76 ns and 0.87 ns falling |
 | the same with XMe1 gated by OB and no EB inverter | 0.77 ns |
 | the same with keepers of L = 2 um | 0.75 ns |
 
-The crossings ran once outside CI, by `python3 benches/rx_crossings.py` at commit c7eb99b, on the same bench and the extracted receiver and load at the MOS corners ss, ff, sf and fs, at -40 C and 125 C, with AVDD 3.6 V and DVDD 1.08 V (hl) and with AVDD 3.0 V and DVDD 1.32 V (lh), all with typical passives. build/reports/rx_crossings.json holds the run, and its results are given in the table below.
+The crossings ran once outside CI, by `python3 benches/rx_crossings.py` at commit 44be1b1, on the same bench and the extracted receiver and load at the MOS corners ss, ff, sf and fs, at -40 C and 125 C, with AVDD 3.6 V and DVDD 1.08 V (hl) and with AVDD 3.0 V and DVDD 1.32 V (lh), all with typical passives. build/reports/rx_crossings.json holds the run, and its results are given in the table below.
 
 | Crossing | MOS | Temperature | AVDD / DVDD | Rise, ns | Fall, ns | Duty, % | Missed of 20 |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hl | ss | -40 C | 3.6 V / 1.08 V | 0.501 | 0.532 | 50.31 | 0 |
-| ss_cold_lh | ss | -40 C | 3 V / 1.32 V | 0.453 | 0.369 | 49.16 | 0 |
-| ss_hot_hl | ss | 125 C | 3.6 V / 1.08 V | 0.674 | 0.717 | 50.43 | 0 |
-| ss_hot_lh | ss | 125 C | 3 V / 1.32 V | 0.615 | 0.511 | 48.95 | 0 |
-| ff_cold_hl | ff | -40 C | 3.6 V / 1.08 V | 0.341 | 0.362 | 50.21 | 0 |
-| ff_cold_lh | ff | -40 C | 3 V / 1.32 V | 0.337 | 0.281 | 49.44 | 0 |
-| ff_hot_hl | ff | 125 C | 3.6 V / 1.08 V | 0.472 | 0.498 | 50.26 | 0 |
-| ff_hot_lh | ff | 125 C | 3 V / 1.32 V | 0.466 | 0.391 | 49.25 | 0 |
-| sf_cold_hl | sf | -40 C | 3.6 V / 1.08 V | 0.422 | 0.455 | 50.33 | 0 |
-| sf_cold_lh | sf | -40 C | 3 V / 1.32 V | 0.387 | 0.323 | 49.36 | 0 |
-| sf_hot_hl | sf | 125 C | 3.6 V / 1.08 V | 0.576 | 0.617 | 50.41 | 0 |
-| sf_hot_lh | sf | 125 C | 3 V / 1.32 V | 0.531 | 0.448 | 49.17 | 0 |
-| fs_cold_hl | fs | -40 C | 3.6 V / 1.08 V | 0.395 | 0.418 | 50.23 | 0 |
-| fs_cold_lh | fs | -40 C | 3 V / 1.32 V | 0.388 | 0.319 | 49.31 | 0 |
-| fs_hot_hl | fs | 125 C | 3.6 V / 1.08 V | 0.543 | 0.574 | 50.31 | 0 |
-| fs_hot_lh | fs | 125 C | 3 V / 1.32 V | 0.533 | 0.443 | 49.10 | 0 |
+| ss_cold_hl | ss | -40 C | 3.6 V / 1.08 V | 0.502 | 0.552 | 50.50 | 0 |
+| ss_cold_lh | ss | -40 C | 3 V / 1.32 V | 0.453 | 0.381 | 49.27 | 0 |
+| ss_hot_hl | ss | 125 C | 3.6 V / 1.08 V | 0.676 | 0.743 | 50.67 | 0 |
+| ss_hot_lh | ss | 125 C | 3 V / 1.32 V | 0.617 | 0.527 | 49.10 | 0 |
+| ff_cold_hl | ff | -40 C | 3.6 V / 1.08 V | 0.341 | 0.377 | 50.37 | 0 |
+| ff_cold_lh | ff | -40 C | 3 V / 1.32 V | 0.335 | 0.290 | 49.55 | 0 |
+| ff_hot_hl | ff | 125 C | 3.6 V / 1.08 V | 0.473 | 0.518 | 50.45 | 0 |
+| ff_hot_lh | ff | 125 C | 3 V / 1.32 V | 0.465 | 0.404 | 49.38 | 0 |
+| sf_cold_hl | sf | -40 C | 3.6 V / 1.08 V | 0.423 | 0.472 | 50.50 | 0 |
+| sf_cold_lh | sf | -40 C | 3 V / 1.32 V | 0.386 | 0.334 | 49.47 | 0 |
+| sf_hot_hl | sf | 125 C | 3.6 V / 1.08 V | 0.577 | 0.639 | 50.62 | 0 |
+| sf_hot_lh | sf | 125 C | 3 V / 1.32 V | 0.531 | 0.462 | 49.31 | 0 |
+| fs_cold_hl | fs | -40 C | 3.6 V / 1.08 V | 0.396 | 0.436 | 50.41 | 0 |
+| fs_cold_lh | fs | -40 C | 3 V / 1.32 V | 0.387 | 0.329 | 49.42 | 0 |
+| fs_hot_hl | fs | 125 C | 3.6 V / 1.08 V | 0.544 | 0.597 | 50.53 | 0 |
+| fs_hot_lh | fs | 125 C | 3 V / 1.32 V | 0.534 | 0.458 | 49.24 | 0 |
 
-The receiver flips on every edge in every case, and its duty cycle lies within 48.95% (ss_hot_lh) and 50.43% (ss_hot_hl). The hard case of the shifter, ss and cold with AVDD 3.6 V and DVDD 1.08 V, takes 0.501 ns and 0.532 ns. The longest delay, 0.717 ns falling, is at ss, 125 C, AVDD 3.6 V and DVDD 1.08 V. Seven of the 16 cases exceed 0.5 ns on one edge or both, and they are part of kutsize:miss:rx_delay. The enables depend on the order of internal edges, which holds in all 20 cases above, and neither mismatch nor slower input edges have been run.
+The receiver flips on every edge in every case, and its duty cycle lies within 49.10% (ss_hot_lh) and 50.67% (ss_hot_hl). The hard case of the shifter, ss and cold with AVDD 3.6 V and DVDD 1.08 V, takes 0.502 ns and 0.552 ns. The longest delay, 0.743 ns falling, is at ss, 125 C, AVDD 3.6 V and DVDD 1.08 V. Eight of the 16 cases exceed 0.5 ns on one edge or both, and they are part of kutsize:miss:rx_delay. The enables depend on the order of internal edges, which holds in all 20 cases above, and neither mismatch nor slower input edges have been run.
 
 ## 8. Checks of the figures
 
@@ -168,7 +170,7 @@ The figures of sections 4 to 7 are checked against second measurements by the te
 | leakage of dac6_inv and dac6_dff at hot (tests/test_logic_hand.py) | a single off device with the extracted parameters, and the flip-flop held in one state at an operating point | within 5% |
 | setup of dac6_dff, typ (tests/test_dff_search.py) | a sweep of the D edge over 40 points 5 ps apart, by the same 10% rule | 0.22 ps and 0.31 ps from the search, accepted within 1 ps |
 | clock-to-Q of dac6_dff, typ (tests/test_dff_search.py) | a second run with a PWL stimulus and plain trig and targ measures | within 0.001 ps, accepted within 1 ps |
-| delays of dac6_rx, typ (tests/test_rx_post.py) | the edge times read from the raw waveform of the same run in Python | within 1 fs, accepted within 2 ps |
+| delays of dac6_rx, typ (tests/test_rx_crossings.py) | the edge times read from the raw waveform of the same run in Python | within 1 fs, accepted within 0.1 ps; rise and fall differ by 8 ps |
 
 The overlap and power-down figures of the driver have no second measurement. Hold is found by the search alone, and setup is swept at typ only.
 
