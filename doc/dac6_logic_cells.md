@@ -8,7 +8,7 @@ Every cell is drawn by kutsize/layout/logic.py from the kit's device PCells (nmo
 
 The cells share one row height of 21.40 um. The VSS rail (Metal1, 0.60 um) runs along the bottom edge over a ptap1 strip, and the AVDD rail (Metal1, 1.40 um) along the top edge over an ntap1 strip that ties the NWell of the PMOS row. The NMOS devices stand in a row above the VSS rail and the PMOS devices in a row below the AVDD rail. Between the two rows lies a channel of 13 horizontal Metal3 tracks at a 0.70 um pitch, one track for each net that is not a rail. Each NMOS terminal rises to its track on a Metal2 stub, and each PMOS terminal drops to its track on a Metal4 stub, so that stubs from the two rows never meet. A source on a rail runs straight to its rail on Metal1. Metal5 and above are left free for the routing of dac6_logic.
 
-ThickGateOx, the NWell of the PMOS row and the ntap1's buried layer reach both sides of every cell, so that they merge with the neighbours' in a row. The cells abut side by side and, flipped, on a shared AVDD rail. dac6_logic_row places every cell once in a row and once in a second row, reversed and flipped onto the first row's AVDD rail. It is a cell of signoff/dac6.toml, so the kit's DRC deck sees each cell beside two others and against its own flipped copy.
+ThickGateOx, the NWell of the PMOS row and the ntap1's buried layer reach both sides of every cell, so that they merge with the neighbours' in a row. The cells abut side by side and, flipped, on a shared AVDD rail. dac6_logic_row places every cell once in a row and once in a second row, reversed and flipped onto the first row's AVDD rail. It is a cell of signoff/dac6.toml, so the kit's DRC deck sees each cell beside its neighbours and across the shared rail from a flipped row.
 
 ## 2. Cells
 
@@ -38,7 +38,7 @@ The devices of each cell are given in the table below, all at L = 0.45 um unless
 | dac6_driver | see the text below |
 | dac6_rx | see section 7 |
 
-The flip-flop passes D into the master while CLK is low and closes the master on the rising edge, when the slave gate opens. Q is the inverse of the slave's input node and QB the inverse of the slave's output node, so both outputs pass through one inverter of the same size after the slave.
+The flip-flop passes D into the master while CLK is low and closes the master on the rising edge, when the slave gate opens. Q is the inverse of the slave's input node SA, and QB the inverse of SB, the slave's output node one inverter later, so QB lags Q (section 5).
 
 The driver turns one flip-flop output into the gate pair of a switch pair. Two NAND gates, X = NAND(not A, DN) and Y = NAND(A, DP), are fed back from the driver's own outputs. An output can only fall after the other one has risen through its whole path, so DP and DN are never low together and the two switches are never off together, which would pull the cascode's drain down and disturb the collector. Each output is a NOR of the inverted NAND output and PD (NMOS 2 um each, series PMOS 6 um each in 2 fingers), so PD high holds both outputs low.
 
