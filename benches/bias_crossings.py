@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kutsize.kit import CROSSINGS, Kit  # noqa: E402
 from crossings import (BUILD, CONFIG, ROOT, RunFailure, deck,  # noqa: E402
-                       extracted_cells as extract_cells, post_script as run_post, printed, simulate)
+                       extracted_cells as extract_cells, limits as shared_limits, misses,
+                       post_script as run_post, printed, simulate)
 
 RUNS     = BUILD / "crossings"
 REPORT   = BUILD / "reports" / "bias_crossings.json"
@@ -58,31 +58,7 @@ COLUMNS = (
 )
 
 def limits(config=ROOT / CONFIG):
-    """The project's rows on the bias bench, as (figure, least, greatest, stretch), from the configuration."""
-    rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    found = [(row["figure"].split(".", 1)[1], row.get("min"), row.get("max"), row.get("stretch", False))
-             for row in rows if row.get("cell") == "dac6_bias" and row["figure"].startswith("bias.")]
-    if not found:
-        raise RunFailure(f"{config} holds no row on the bias bench")
-    return found
-
-
-def misses(figures, rows):
-    """Each row that a run's figures break, with the amount past its bound, as signoff judges it."""
-    found = []
-    for figure, low, high, stretch in rows:
-        value = figures.get(figure)
-        if value is None:
-            found.append({"figure": figure, "value": float("nan"), "limit": "printed", "by": float("nan"),
-                          "stretch": stretch})
-            continue
-        if low is not None and value < low:
-            found.append({"figure": figure, "value": value, "limit": f">= {low}", "by": low - value,
-                          "stretch": stretch})
-        if high is not None and value > high:
-            found.append({"figure": figure, "value": value, "limit": f"<= {high}", "by": value - high,
-                          "stretch": stretch})
-    return found
+    return shared_limits(config, "dac6_bias", "bias")
 
 
 # ============================================================================
@@ -195,8 +171,8 @@ def main():
 
     report = {"kit": kit.name, "kit_version": kit.version(), "wall_s": round(wall, 1),
               "columns": {column: source for column, source, *_ in COLUMNS},
-              "limits": [{"figure": figure, "min": low, "max": high, "stretch": stretch}
-                         for figure, low, high, stretch in rows],
+              "limits": [{"row": row, "figure": figure, "min": low, "max": high, "stretch": stretch}
+                         for row, figure, low, high, stretch in rows],
               "crossings": {name: {"corner": vars(CROSSINGS[name]), **result}
                             for name, result in results.items()}}
     REPORT.parent.mkdir(parents=True, exist_ok=True)

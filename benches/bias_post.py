@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import rawfile
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a value ends its own line: an empty one must not take the next line's number
 FIGURE = re.compile(rf"^[ \t]*([a-z_][\w]*)[ \t]*=[ \t]*({NUMBER})[ \t]*$", re.M | re.I)
@@ -187,26 +189,10 @@ def probes(cells_text, deck):
 # ============================================================================
 
 def read_raw(path):
-    """A binary ngspice raw file of one real transient plot: names and an array by column."""
-    blob = Path(path).read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise PostError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode(errors="replace")
-    sizes = [re.search(rf"No\. {word}:\s*(\d+)", header) for word in ("Variables", "Points")]
-    if None in sizes:
-        raise PostError(f"{path} gives no count of variables and points")
-    count, points = (int(size.group(1)) for size in sizes)
-    listed = header.split("Variables:")[-1].strip().splitlines()
-    names = [line.split()[1].lower() for line in listed[:count]]
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in names]
-    body = blob[marker + len(b"Binary:\n"):]
-    if count > MAX_VECTORS:
-        raise PostError(f"{path} holds {count} vectors; the deck saved more than its probes")
-    if len(body) != 8 * count * points:
-        raise PostError(f"{path} holds {len(body)} bytes of values, not 8 x {count} x {points}")
-    data = np.frombuffer(body, dtype="<f8")
-    return {name: data[k::count] for k, name in enumerate(names)}
+    try:
+        return rawfile.read_raw(path, most=MAX_VECTORS)
+    except rawfile.RawError as error:
+        raise PostError(str(error)) from None
 
 
 def voltage(vectors, net):

@@ -2,13 +2,20 @@
 # crossings.py          decks, cells and logs of the crossing scripts
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
+import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kutsize import cores  # noqa: E402
+
 BUILD  = ROOT / "build"
 CONFIG = "signoff/dac6.toml"
 
@@ -19,6 +26,39 @@ PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M
 
 class RunFailure(Exception):
     pass
+
+
+# ============================================================================
+# Limits
+# ============================================================================
+
+def limits(config, cell, bench):
+    """The project's rows on one bench, as (row, figure, least, greatest, stretch), from the configuration."""
+    rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    found = [(row["name"], row["figure"].split(".", 1)[1], row.get("min"), row.get("max"),
+              row.get("stretch", False))
+             for row in rows if row.get("cell") == cell and row["figure"].startswith(f"{bench}.")]
+    if not found:
+        raise RunFailure(f"{config} holds no row on the {bench} bench")
+    return found
+
+
+def misses(figures, rows):
+    """Each row that a run's figures break, with the amount past its bound, as signoff judges it."""
+    found = []
+    for name, figure, low, high, stretch in rows:
+        value = figures.get(figure)
+        if value is None or not math.isfinite(value):
+            found.append({"row": name, "figure": figure, "value": float("nan"), "limit": "printed",
+                          "by": float("nan"), "stretch": stretch})
+            continue
+        if low is not None and value < low:
+            found.append({"row": name, "figure": figure, "value": value, "limit": f">= {low}",
+                          "by": low - value, "stretch": stretch})
+        if high is not None and value > high:
+            found.append({"row": name, "figure": figure, "value": value, "limit": f"<= {high}",
+                          "by": value - high, "stretch": stretch})
+    return found
 
 
 # ============================================================================
@@ -79,7 +119,8 @@ def deck(kit, corner, bench):
 # ============================================================================
 
 def simulate(kit, folder, text, cells, raw, timeout):
-    """One deck in its own folder, one ngspice thread: what went wrong, and the seconds it took."""
+    """One deck in its own folder, one ngspice thread on a free core of the pool: what went wrong,
+    and the seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("run.log", raw, "post.log"):
         (folder / name).unlink(missing_ok=True)
@@ -88,17 +129,19 @@ def simulate(kit, folder, text, cells, raw, timeout):
     (folder / "cells.spice").write_text(cells)
     problems = []
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-        if result.returncode != 0:
-            problems.append(f"ngspice exited with {result.returncode}")
-    except subprocess.TimeoutExpired:
-        problems.append(f"ngspice ran past {timeout} s")
-    return problems, time.monotonic() - started
+    # HOME is the folder, so that no .spiceinit of the user's is read
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    with cores.core():
+        started = time.monotonic()
+        try:
+            with open(folder / "run.log", "w") as log:
+                result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                        stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+            if result.returncode != 0:
+                problems.append(f"ngspice exited with {result.returncode}")
+        except subprocess.TimeoutExpired:
+            problems.append(f"ngspice ran past {timeout} s")
+        return problems, time.monotonic() - started
 
 
 def printed(text, names):

@@ -6,7 +6,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import shlex
 import subprocess
@@ -20,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import deck as corner_deck  # noqa: E402
+from crossings import deck as corner_deck, simulate  # noqa: E402
 from kutsize import cores  # noqa: E402
 from kutsize.kit import CORNERS, Kit, KitError  # noqa: E402
 
@@ -223,26 +222,8 @@ def read_log(text, names):
 def run(kit, corner, deck, cells, runs=RUNS, timeout=TIMEOUT):
     """One deck at one corner in its own folder: figures, problems, and the seconds ngspice took."""
     folder = Path(runs) / deck.name / corner.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    (folder / "run.sp").write_text(corner_deck(kit, corner, deck.path.read_text()))
-    (folder / "cells.spice").write_text(cells)
-    problems = []
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    with cores.core():
-        started = time.monotonic()
-        try:
-            with open(folder / "run.log", "w") as log:
-                result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                        stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-            if result.returncode != 0:
-                problems.append(f"ngspice exited with {result.returncode}")
-        except subprocess.TimeoutExpired:
-            problems.append(f"ngspice ran past {timeout} s")
-        seconds = time.monotonic() - started
-
+    problems, seconds = simulate(kit, folder, corner_deck(kit, corner, deck.path.read_text()), cells,
+                                 "run.raw", timeout)
     figures, found = read_log((folder / "run.log").read_text(errors="replace"), deck.names())
     return figures, problems + found, seconds
 

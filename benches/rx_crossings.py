@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kutsize.kit import Corner, Kit  # noqa: E402
 from crossings import (BUILD, CONFIG, ROOT, RunFailure, deck,  # noqa: E402
-                       extracted_cells as extract_cells, post_script as run_post, printed, simulate)
+                       extracted_cells as extract_cells, limits as shared_limits, misses,
+                       post_script as run_post, printed, simulate)
 
 RUNS     = BUILD / "rx_crossings"
 REPORT   = BUILD / "reports" / "rx_crossings.json"
@@ -63,32 +63,7 @@ COLUMNS = (
 
 
 def limits(config=ROOT / CONFIG):
-    """The project's rows on the receiver bench, as (row, figure, least, greatest, stretch)."""
-    rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    found = [(row["name"], row["figure"].split(".", 1)[1], row.get("min"), row.get("max"),
-              row.get("stretch", False))
-             for row in rows if row.get("cell") == "dac6_rx" and row["figure"].startswith("rx.")]
-    if not found:
-        raise RunFailure(f"{config} holds no row on the receiver bench")
-    return found
-
-
-def misses(figures, rows):
-    """Each row that a run's figures break, with the amount past its bound, as signoff judges it."""
-    found = []
-    for name, figure, low, high, stretch in rows:
-        value = figures.get(figure)
-        if value is None or not math.isfinite(value):
-            found.append({"row": name, "figure": figure, "value": float("nan"), "limit": "printed",
-                          "by": float("nan"), "stretch": stretch})
-            continue
-        if low is not None and value < low:
-            found.append({"row": name, "figure": figure, "value": value, "limit": f">= {low}",
-                          "by": low - value, "stretch": stretch})
-        if high is not None and value > high:
-            found.append({"row": name, "figure": figure, "value": value, "limit": f"<= {high}",
-                          "by": value - high, "stretch": stretch})
-    return found
+    return shared_limits(config, "dac6_rx", "rx")
 
 
 def worst(results):
@@ -135,7 +110,7 @@ def read_run(folder):
     if errors:
         problems.append(f"ngspice reported {len(errors)} errors, the first '{errors[0]}'")
     figures, absent = printed(log, DECK_FIGURES)
-    if absent and log:
+    if absent:
         problems.append(f"the log does not print exactly once {', '.join(absent)}")
 
     # post script, run after a failed simulation too, for whatever it can still tell

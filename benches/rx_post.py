@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import rawfile
 
 RAW        = "rx.raw"
 NODES      = ("time", "a", "y", "dvdd", "avdd")
@@ -24,36 +25,17 @@ class PostError(Exception):
 # ============================================================================
 
 def read_raw(path):
-    """A binary ngspice raw file of one real transient plot, by lower-case node name."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path} does not exist")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise PostError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode(errors="replace")
-    if re.search(r"(?m)^Flags:.*complex", header):
-        raise PostError(f"{path} holds a complex plot, not a transient")
-    sizes = [re.search(rf"No\. {word}:\s*(\d+)", header) for word in ("Variables", "Points")]
-    if None in sizes:
-        raise PostError(f"{path} gives no count of variables and points")
-    count, points = (int(size.group(1)) for size in sizes)
-    listed = header.split("Variables:")[-1].strip().splitlines()
-    if len(listed) < count:
-        raise PostError(f"{path} lists {len(listed)} of its {count} variables")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1].lower()) for line in listed[:count]]
-    body = blob[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise PostError(f"{path} holds {len(body)} bytes of values, not 8 x {count} x {points}")
-    data = np.frombuffer(body, dtype="<f8")
-    vectors = {name: data[index::count] for index, name in enumerate(names)}
+    """The receiver's waveforms, every node the edges need present and finite throughout."""
+    try:
+        vectors = rawfile.read_raw(path)
+    except rawfile.RawError as error:
+        raise PostError(str(error)) from None
     for node in NODES:
         if node not in vectors:
             raise PostError(f"{path} holds no node {node}")
         if not np.all(np.isfinite(vectors[node])):
             raise PostError(f"node {node} of {path} is not a number throughout")
-    if points < 2 or not np.all(np.diff(vectors["time"]) >= 0):
+    if len(vectors["time"]) < 2 or not np.all(np.diff(vectors["time"]) >= 0):
         raise PostError(f"the time of {path} does not run forward")
     return vectors
 

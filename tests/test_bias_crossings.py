@@ -11,8 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import bias_crossings  # noqa: E402
 
-ROWS = [("full_scale_ma", 1.134, 1.386, False), ("wake_ns", None, 200.0, False),
-        ("wake_prediction_ratio", 0.75, 1.25, True)]
+ROWS = [("bias_full_scale",      "full_scale_ma",         1.134, 1.386, False),
+        ("bias_wakeup",          "wake_ns",               None,  200.0, False),
+        ("bias_wake_prediction", "wake_prediction_ratio", 0.75,  1.25,  True)]
 GOOD = {"full_scale_ma": 1.26, "wake_ns": 70.0, "wake_prediction_ratio": 1.0}
 
 
@@ -21,7 +22,7 @@ def missed(**change):
 
 
 def test_rows_come_from_the_configuration():
-    rows = {figure: (low, high, stretch) for figure, low, high, stretch in bias_crossings.limits()}
+    rows = {figure: (low, high, stretch) for _, figure, low, high, stretch in bias_crossings.limits()}
     assert rows["full_scale_ma"] == (1.134, 1.386, False)
     assert rows["wake_ns"] == (None, 200, False)
     assert rows["wake_prediction_ratio"] == (0.75, 1.25, True)

@@ -13,6 +13,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+import rawfiles  # noqa: E402
+
 POST = ROOT / "benches" / "bias_post.py"
 DECK = ROOT / "benches" / "bias.sp"
 RUNS = ROOT / "build" / "tests" / "bias_post"
@@ -184,26 +187,7 @@ def vectors(setup):
 
 
 def raw(found, binary=True):
-    """An ngspice raw file of one transient plot."""
-    names = list(found)
-    header = ["Title: dac6 bias on the core: static point, loop gain, wake-up and power-down",
-              "Plotname: Transient Analysis",
-              "Flags: real",
-              f"No. Variables: {len(names)}",
-              f"No. Points: {len(found['time'])}",
-              "Variables:"]
-    for index, name in enumerate(names):
-        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
-        label = name if kind != "voltage" else f"v({name})"
-        header.append(f"\t{index}\t{label}\t{kind}")
-    table = np.column_stack([found[name] for name in names]).astype("<f8")
-    if binary:
-        return ("\n".join(header) + "\nBinary:\n").encode() + table.tobytes()
-    lines = header + ["Values:"]
-    for point, row in enumerate(table):
-        lines.append(f" {point}\t{row[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in row[1:]]
-    return ("\n".join(lines) + "\n").encode()
+    return rawfiles.raw(found, "dac6 bias on the core: static point, loop gain, wake-up and power-down", binary)
 
 
 def inputs(setup, cut=False):

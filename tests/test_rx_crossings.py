@@ -50,7 +50,7 @@ def test_rows_come_from_the_configuration():
 def test_a_configuration_without_receiver_rows_fails(tmp_path):
     config = tmp_path / "none.toml"
     config.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 50\n')
-    with pytest.raises(rx_crossings.RunFailure, match="holds no row on the receiver bench"):
+    with pytest.raises(rx_crossings.RunFailure, match="holds no row on the rx bench"):
         rx_crossings.limits(config)
 
 
@@ -178,6 +178,7 @@ GARBLED = {
     "figure_garbled":  (edited(r"^duty_pct = .*$", "duty_pct = 5O.3"),       "duty_pct (0 times)"),
     "figure_twice":    (edited(r"^(delay_rise_ns = .*)$", r"\1\n\1"),        "delay_rise_ns (2 times)"),
     "figure_nan":      (edited(r"^delay_rise_ns = .*$", "delay_rise_ns = nan"), "delay_rise_ns (0 times)"),
+    "empty_log":       ("",                                                    "delay_rise_ns (0 times)"),
     "value_next_line": (edited(r"^duty_pct = (.*)$", r"duty_pct =\n\1"),     "duty_pct (0 times)"),
     "measure_failed":  (edited(r"^(delay_fall_s\s*=.*)$", r"\1\nError: measure  delay_fall_s  (TRIG) : "
                                                           r"out of interval"), "ngspice reported 1 errors"),

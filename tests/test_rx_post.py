@@ -15,6 +15,8 @@ POST = ROOT / "benches" / "rx_post.py"
 RUNS = ROOT / "build" / "tests" / "rx_post"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import rawfiles  # noqa: E402
 import rx_post  # noqa: E402
 
 AVDD       = 3.0
@@ -85,25 +87,7 @@ def level_steps(time, steps):
 
 
 def raw(found, binary=True):
-    """An ngspice raw file of one transient plot."""
-    names = list(found)
-    header = ["Title: dac6_rx at 100 MHz from DVDD into the clock tree's first buffer",
-              "Plotname: Transient Analysis",
-              "Flags: real",
-              f"No. Variables: {len(names)}",
-              f"No. Points: {len(found['time'])}",
-              "Variables:"]
-    for index, name in enumerate(names):
-        kind = "time" if name == "time" else "voltage"
-        header.append(f"\t{index}\t{name if kind == 'time' else f'v({name})'}\t{kind}")
-    table = np.column_stack([found[name] for name in names]).astype("<f8")
-    if binary:
-        return ("\n".join(header) + "\nBinary:\n").encode() + table.tobytes()
-    lines = header + ["Values:"]
-    for point, row in enumerate(table):
-        lines.append(f" {point}\t{row[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in row[1:]]
-    return ("\n".join(lines) + "\n").encode()
+    return rawfiles.raw(found, "dac6_rx at 100 MHz from DVDD into the clock tree's first buffer", binary)
 
 
 def post(case, content, signoff=True):

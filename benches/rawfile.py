@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# rawfile.py            binary ngspice raw files of one transient plot
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class RawError(Exception):
+    pass
+
+
+def read_raw(path, most=None):
+    """A binary ngspice raw file of one real transient plot, by lower-case node name.
+
+    most bounds the count of vectors, for a deck that must save its probes only.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path} does not exist")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise RawError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    if re.search(r"(?m)^Flags:.*complex", header):
+        raise RawError(f"{path} holds a complex plot, not a transient")
+    sizes = [re.search(rf"No\. {word}:\s*(\d+)", header) for word in ("Variables", "Points")]
+    if None in sizes:
+        raise RawError(f"{path} gives no count of variables and points")
+    count, points = (int(size.group(1)) for size in sizes)
+    if most is not None and count > most:
+        raise RawError(f"{path} holds {count} vectors; the deck saved more than its probes")
+    listed = header.split("Variables:")[-1].strip().splitlines()
+    if len(listed) < count:
+        raise RawError(f"{path} lists {len(listed)} of its {count} variables")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1].lower()) for line in listed[:count]]
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise RawError(f"{path} holds {len(body)} bytes of values, not 8 x {count} x {points}")
+    data = np.frombuffer(body, dtype="<f8")
+    return {name: data[index::count] for index, name in enumerate(names)}

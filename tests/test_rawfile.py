@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_rawfile.py       reader of binary ngspice raw files
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import rawfile  # noqa: E402
+import rawfiles  # noqa: E402
+
+
+def waves(count):
+    time = np.linspace(0.0, 1e-9, 5)
+    return {"time": time, **{f"n{index}": time * index for index in range(1, count)}}
+
+
+def written(tmp_path, content):
+    path = tmp_path / "run.raw"
+    path.write_bytes(content)
+    return path
+
+
+def test_every_vector_is_read_back(tmp_path):
+    found = rawfile.read_raw(written(tmp_path, rawfiles.raw(waves(3), "three")))
+    assert sorted(found) == ["n1", "n2", "time"]
+    assert found["n2"] == pytest.approx(waves(3)["n2"])
+
+
+@pytest.mark.parametrize("count, refused", [(4, False), (5, True)])
+def test_vectors_just_past_the_bound(tmp_path, count, refused):
+    path = written(tmp_path, rawfiles.raw(waves(count), "many"))
+    if refused:
+        with pytest.raises(rawfile.RawError, match="holds 5 vectors"):
+            rawfile.read_raw(path, most=4)
+    else:
+        assert len(rawfile.read_raw(path, most=4)) == count
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(rawfile.RawError, match="does not exist"):
+        rawfile.read_raw(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda blob: blob[:-8],                                     "bytes of values"),
+    (lambda blob: blob.replace(b"Flags: real", b"Flags: complex"), "complex plot"),
+    (lambda blob: blob.replace(b"\t2\tv(n2)\tvoltage\n", b""),   "lists 2 of its 3 variables"),
+    (lambda blob: blob.replace(b"No. Points", b"Points"),        "no count of variables and points"),
+    (lambda blob: blob.replace(b"Binary:", b"Values:"),          "not a binary raw file"),
+], ids=["cut", "complex", "variable_missing", "count_missing", "ascii"])
+def test_garbled_file(tmp_path, edit, words):
+    path = written(tmp_path, edit(rawfiles.raw(waves(3), "three")))
+    with pytest.raises(rawfile.RawError, match=words):
+        rawfile.read_raw(path)
