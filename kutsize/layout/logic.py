@@ -214,6 +214,7 @@ class LogicLayout:
         self.spec = cell
         self.cell = drawing.cell(cell.name)
         self.terminals = []
+        self.tracks = {}
 
     def add(self, layer, shape):
         rect(self.drawing, self.cell, layer, shape)
@@ -368,6 +369,7 @@ class LogicLayout:
                 shift = max(0.30 - left, 0.0) - max(right - (width - 0.30), 0.0)
                 left, right = left + shift, right + shift
             track = box(left, track_y - TRACK_W / 2, right, track_y + TRACK_W / 2)
+            self.tracks[net] = track
             self.add("Metal3", track)
             if net in self.spec.ports:
                 label(self.drawing, self.cell, "Metal3", track, net)
@@ -380,6 +382,17 @@ class LogicLayout:
                                      terminal.x + STUB_W / 2, high + STUB_W / 2))
         cut = "Via2" if terminal.metal == "Metal2" else "Via3"
         self.add(cut, box(terminal.x - VIA / 2, track_y - VIA / 2, terminal.x + VIA / 2, track_y + VIA / 2))
+
+
+    def stubs(self, net):
+        """Where the net's PMOS stubs meet its track: Metal4 that a Via4 can land on."""
+        track = self.tracks[net]
+        return sorted(terminal.x for terminal in self.terminals
+                      if terminal.net == net and terminal.metal == "Metal4"
+                      and terminal.y > track.center().y)
+
+    def obstacles(self, layer):
+        return [shape.dbox for shape in self.cell.shapes(self.drawing.layer(layer)).each()]
 
 
 def draw_logic(drawing, name):

@@ -13,7 +13,7 @@ from kutsize.layout.switch import draw_cascode, draw_switch
 from kutsize.layout.unit import draw_unit, draw_unit_block
 from kutsize.cell.relation import thermal_voltage
 from kutsize.kit import Kit
-from kutsize.place import array, core, irdrop, pattern
+from kutsize.place import array, core, irdrop, logic_block, pattern
 from kutsize.place.table import RING, UNARY
 
 REPORT = Path("build/reports/dac6_unit.json")
@@ -83,9 +83,11 @@ def run(args):
     cells["dac6_array"], shapes = array.draw_array(drawing, cells["dac6_unit"], cells["dac6_dummy"], table)
     cells["dac6_core"], _ = core.draw_core(drawing, cells, cells["dac6_array"], table, shapes)
     cells["dac6_bias"] = bias.draw_bias(drawing, cells["dac6_unit"])
-    for name in logic.CELLS:
-        cells[name] = logic.draw_logic(drawing, name)
+    layouts = {name: logic.LogicLayout(drawing, cell) for name, cell in logic.CELLS.items()}
+    for name, layout in layouts.items():
+        cells[name] = layout.draw()
     cells[logic.ROW_NAME] = logic.draw_row(drawing, cells)
+    cells[logic_block.NAME] = logic_block.draw_block(drawing, layouts)
 
     texts = {"dac6_unit": schematics.unit(*shape), "dac6_dummy": schematics.dummy(*shape),
              "dac6_unit_abut": schematics.unit_block(), "dac6_array": schematics.array(table)}
@@ -97,6 +99,7 @@ def run(args):
     for name, cell in logic.CELLS.items():
         texts[name] = logic.schematic(cell)
     texts[logic.ROW_NAME] = logic.row_schematic()
+    texts[logic_block.NAME] = logic_block.schematic()
 
     gds, folder = Path(args.gds), Path(args.schematics)
     gds.mkdir(parents=True, exist_ok=True)

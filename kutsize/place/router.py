@@ -109,13 +109,13 @@ def route_net(plan, pins, slot):
 # Own checks of the routing
 # ============================================================================
 
-def check_spacing(shapes):
+def check_spacing(shapes, spacing=SPACING):
     """Shapes of different nets on one layer keep the layer's spacing."""
     by_layer = {}
     for shape in shapes:
         by_layer.setdefault(shape.layer, []).append(shape)
     for layer, group in by_layer.items():
-        gap = SPACING.get(layer, 0.21)
+        gap = spacing.get(layer, 0.21)
         group.sort(key=lambda s: s.box.left)
         for index, first in enumerate(group):
             grown = first.box.enlarged(gap - 1e-6, gap - 1e-6)

@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic_timing.py       setup and hold at the D pins of dac6_logic
+# ----------------------------------------------------------------------------
+
+"""Finds setup and hold at each D pin of the extracted dac6_logic by a bisection
+of the D edge against CLK, every search of a step in one transient run.
+
+signoff runs it once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
+set; it prints the figures as "name = number" and exits non-zero when a run fails."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import rawfile  # noqa: E402
+
+PERIOD    = 3e-9         # one cycle of the searches' clock
+SLOPE     = 0.1e-9       # D and CLK ramps at the pins
+LEAD      = 6e-9         # start of the run to the first edge
+WINDOW    = (-1.2e-9, 1.2e-9)     # offsets searched, low end failing and high end passing
+STEPS     = 6            # bisection steps after the run at the window's high end
+PUSHOUT   = 1.1          # a captured Q may switch this much later than with D settled
+CHECK     = 0.1e-9       # Q is judged this long before the next edge
+HIGH, LOW = 0.9, 0.1     # shares of AVDD that a settled Q must pass
+TSTEP     = "50p"
+TIMEOUT   = 1800         # s for one run
+PINS      = tuple(range(6))
+MSB       = (3, 4, 5)
+KINDS     = ("setup", "hold")
+EDGES     = ("rise", "fall")
+RAW       = "timing.raw"
+
+
+class TimingError(Exception):
+    pass
+
+
+# ============================================================================
+# Plan of a run
+# ============================================================================
+
+def thermometer(code):
+    top = code >> 3
+    return [(code >> bit) & 1 for bit in range(3)] + [int(top >= level) for level in range(1, 8)]
+
+
+@dataclass(frozen=True)
+class Search:
+    kind: str
+    edge: str
+    pin: int
+
+    @property
+    def name(self):
+        return f"{self.kind}_d{self.pin}_{self.edge}"
+
+
+SEARCHES = tuple(Search(kind, edge, pin) for kind in KINDS for edge in EDGES for pin in PINS)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One CLK edge of a run. Every D pin stands at before half a period ahead of it,
+    except the pins moved by a setup edge, which go from before to after at their
+    searches' offsets ahead of it; a hold edge moves them to after at the offsets
+    behind it. The flip-flops must then hold the code expected."""
+    kind: str           # preset, setup or hold
+    before: int
+    after: int
+    msb: int = 0
+
+    def moved(self):
+        return tuple(pin for pin in PINS if ((self.before ^ self.after) >> pin) & 1)
+
+    def expected(self):
+        return thermometer(self.after if self.kind == "setup" else self.before)
+
+    def sense(self, pin):
+        return "rise" if (self.after >> pin) & 1 else "fall"
+
+    def judged(self, search):
+        """Flip-flops whose capture decides the search, or none if it plays no part here."""
+        if search.kind != self.kind or search.pin not in self.moved() or search.edge != self.sense(search.pin):
+            return ()
+        return (search.pin,) if search.pin < 3 else tuple(range(3, 10))
+
+
+def group(msb, background, rising):
+    """Codes of a test of one top bit over the other two at background: the three
+    bottom bits and the top bit low (rising) or high, and the same bits flipped."""
+    start = 0 if rising else 1
+    low = sum(start << bit for bit in (0, 1, 2, msb)) | sum(background << bit for bit in MSB if bit != msb)
+    return low, low ^ sum(1 << bit for bit in (0, 1, 2, msb))
+
+
+def plan():
+    """The setup run and the hold run of a step, each test edge after a preset edge
+    that loads its old code. A top bit moves over the other two top bits at 0 and
+    at 1, because the worst path of a search may run through either."""
+    runs = {"setup": [], "hold": []}
+    for kind, edges in runs.items():
+        for rising in (True, False):
+            for msb in MSB:
+                for background in (0, 1):
+                    old, new = group(msb, background, rising)
+                    edges += [Edge("preset", old, old, msb), Edge(kind, old, new, msb)]
+    return runs["setup"], runs["hold"]
+
+
+def edge_times(count):
+    """Times at which each edge's CLK ramp starts."""
+    return [LEAD + index * PERIOD for index in range(count)]
+
+
+def waveforms(edges, offsets):
+    """Level changes of each D pin as (start of ramp, new level), from the offsets of a step."""
+    levels = {pin: (edges[0].before >> pin) & 1 for pin in PINS}
+    initial = dict(levels)
+    changes = {pin: [] for pin in PINS}
+    for edge, at in zip(edges, edge_times(len(edges))):
+        for pin in PINS:
+            level = (edge.before >> pin) & 1
+            if level != levels[pin]:
+                changes[pin].append((at - PERIOD / 2, level))
+                levels[pin] = level
+        if edge.kind == "preset":
+            continue
+        for pin in edge.moved():
+            offset = offsets[Search(edge.kind, edge.sense(pin), pin)]
+            level = (edge.after >> pin) & 1
+            changes[pin].append((at - offset if edge.kind == "setup" else at + offset, level))
+            levels[pin] = level
+    for pin in PINS:
+        times = [at for at, _ in changes[pin]]
+        if any(later - earlier < 2 * SLOPE for earlier, later in zip(times, times[1:])):
+            raise TimingError(f"D{pin} moves twice within {2 * SLOPE * 1e9:.2g} ns; the offsets leave the window")
+    return initial, changes
+
+
+def deck(header, netlist, edges, offsets):
+    initial, changes = waveforms(edges, offsets)
+    stop = edge_times(len(edges))[-1] + PERIOD
+    lines = ["dac6_logic setup and hold search, one step",
+             f".include {header}", f".include {netlist}", ".options klu rshunt=1e12",
+             "Vavdd  avdd  0  {vdd}", "Vdvdd  dvdd  0  {dvdd}",
+             f"Vclk   clk  0  PULSE(0 {{dvdd}} {LEAD - PERIOD:.6g} {SLOPE:.6g} {SLOPE:.6g} "
+             f"{PERIOD / 2 - SLOPE:.6g} {PERIOD:.6g})",
+             "Vpd    pd   0  0",
+             # The D pins are ramps in B sources, which set no breakpoints, so that an
+             # offset that falls just past a time point does not stop the run.
+             f".func ramp(start) {{min(max((time - start) / {SLOPE:.6g}, 0), 1)}}"]
+    for pin in PINS:
+        terms = [f"{initial[pin]}"]
+        level = initial[pin]
+        for at, new in changes[pin]:
+            terms.append(f"{'+' if new > level else '-'} ramp({at:.6g})")
+            level = new
+        lines.append(f"Bd{pin}  d{pin}  0  V = {{dvdd}} * ({' '.join(terms)})")
+    gates = " ".join(f"dp{k} dn{k}" for k in range(10))
+    lines += [f"Xdut  d0 d1 d2 d3 d4 d5 clk pd {gates} dvdd avdd 0  dac6_logic",
+              ".control", "set filetype=binary",
+              "save clk avdd dvdd " + " ".join(f"xdut.q{k}" for k in range(10)),
+              f"tran {TSTEP} {stop:.6g}", f"write {RAW}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Judging a run
+# ============================================================================
+
+def crossings(time, wave, level):
+    above = wave > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in steps:
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        found.append((float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), 1 if v1 > v0 else -1))
+    return found
+
+
+def read_run(path, count):
+    try:
+        vectors = rawfile.read_raw(path)
+    except rawfile.RawError as error:
+        raise TimingError(str(error)) from None
+    names = ["time", "clk", "avdd", "dvdd", *(f"xdut.q{k}" for k in range(10))]
+    for name in names:
+        if name not in vectors or not np.all(np.isfinite(vectors[name])):
+            raise TimingError(f"{path} holds no finite node {name}")
+    if vectors["time"][-1] < edge_times(count)[-1] + PERIOD - 1e-12:
+        raise TimingError(f"the run in {path.parent} stops at {vectors['time'][-1] * 1e9:.3f} ns")
+    return vectors
+
+
+def captures(vectors, edges):
+    """For each judged edge and flip-flop: (held the expected value, delay of its switch or None).
+    A flip-flop that already holds the expected value must not move; one that does not
+    must cross AVDD/2 once, toward it."""
+    time = vectors["time"]
+    avdd = float(np.mean(vectors["avdd"]))
+    clock = [t for t, sense in crossings(time, vectors["clk"], float(np.mean(vectors["dvdd"])) / 2)
+             if sense > 0]
+    found = {}
+    for index, (edge, start) in enumerate(zip(edges, edge_times(len(edges)))):
+        pins = [t for t in clock if abs(t - (start + SLOPE / 2)) < SLOPE]
+        if len(pins) != 1:
+            raise TimingError(f"edge {index}: the CLK pin rises {len(pins)} times where once is planned")
+        at = pins[0]
+        end = start + PERIOD - CHECK
+        for flop, bit in enumerate(edge.expected()):
+            wave = vectors[f"xdut.q{flop}"]
+            level = float(np.interp(end, time, wave)) / avdd
+            held = level > HIGH if bit else level < LOW
+            moves = [(t, sense) for t, sense in crossings(time, wave, avdd / 2) if at < t <= end]
+            was = float(np.interp(at, time, wave)) > avdd / 2
+            if edge.kind == "preset":
+                # a test edge just before may still resolve into this period
+                if not held:
+                    raise TimingError(f"edge {index}: flip-flop {flop} misses its preset value")
+                continue
+            if was == bool(bit):
+                found[(index, flop)] = (held and not moves, None)
+            else:
+                toward = [t for t, sense in moves if sense == (1 if bit else -1)]
+                delay = toward[0] - at if toward else None
+                found[(index, flop)] = (held and len(moves) == 1 and delay is not None, delay)
+    return found
+
+
+def passes(runs, found, reference):
+    """Whether each search passes: every flip-flop it decides holds its value, and one
+    that switches does so within PUSHOUT of its delay with D settled (reference).
+    runs holds the edges of each run of a step, and found is keyed (run, edge, flop)."""
+    result = {}
+    for search in SEARCHES:
+        verdict = True
+        for part, edges in enumerate(runs):
+            for index, edge in enumerate(edges):
+                for flop in edge.judged(search):
+                    held, delay = found[(part, index, flop)]
+                    if not held:
+                        verdict = False
+                    elif delay is not None and search.kind == "setup":
+                        settled = reference[(part, index, flop)][1]
+                        if settled is None:
+                            raise TimingError(f"edge {index}: flip-flop {flop} has no settled delay")
+                        verdict = verdict and delay <= PUSHOUT * settled
+        result[search] = verdict
+    return result
+
+
+# ============================================================================
+# Search
+# ============================================================================
+
+def simulate(folders, texts):
+    """The runs of a step side by side, one ngspice thread each; the raw file of each."""
+    started = []
+    for folder, text in zip(folders, texts):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / RAW).unlink(missing_ok=True)
+        (folder / "run.sp").write_text(text)
+        log = open(folder / "run.log", "w")
+        started.append((folder, log, subprocess.Popen(
+            ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            env=dict(os.environ, OMP_NUM_THREADS="1"))))
+    problems = []
+    for folder, log, process in started:
+        try:
+            code = process.wait(timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = f"a time-out after {TIMEOUT} s"
+        log.close()
+        if code != 0:
+            problems.append(f"ngspice ended with {code} in {folder}")
+    if problems:
+        raise TimingError("; ".join(problems))
+    return [folder / RAW for folder in folders]
+
+
+def search(run, runs):
+    """Brackets of every search after STEPS bisections of the window. run(offsets) gives
+    the captures of one step. The window's high end must pass, and every search must
+    fail at some step, so that its bracket is a real one."""
+    low = {s: WINDOW[0] for s in SEARCHES}
+    high = {s: WINDOW[1] for s in SEARCHES}
+
+    # the high ends come first, because their captures are the settled delays
+    reference = run(dict(high))
+    ends = passes(runs, reference, reference)
+    if not all(ends.values()):
+        failing = [s.name for s, ok in ends.items() if not ok]
+        raise TimingError(f"the window's high end fails for {', '.join(failing)}")
+
+    failed = set()
+    for _ in range(STEPS):
+        middle = {s: (low[s] + high[s]) / 2 for s in SEARCHES}
+        verdicts = passes(runs, run(middle), reference)
+        for s, ok in verdicts.items():
+            if ok:
+                high[s] = middle[s]
+            else:
+                low[s] = middle[s]
+                failed.add(s)
+    never = [s.name for s in SEARCHES if s not in failed]
+    if never:
+        raise TimingError(f"the window's low end is not a failing one for {', '.join(never)}")
+    return low, high
+
+
+def figures(low, high):
+    """The least passing offset of every search, and the worst setup and hold of the block."""
+    found = {s.name + "_ns": high[s] * 1e9 for s in SEARCHES}
+    found["setup_ns"] = max(high[s] for s in SEARCHES if s.kind == "setup") * 1e9
+    found["hold_ns"] = max(high[s] for s in SEARCHES if s.kind == "hold") * 1e9
+    found["resolution_ps"] = max(high[s] - low[s] for s in SEARCHES) * 1e12
+    return found
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        raise TimingError(f"{error.args[0]} is not set") from None
+    runs = plan()
+    count = [0]
+
+    def run(offsets):
+        step = Path(folder) / f"step{count[0]:02d}"
+        count[0] += 1
+        raws = simulate([step / name for name in ("setup", "hold")],
+                        [deck(header, netlist, edges, offsets) for edges in runs])
+        found = {}
+        for part, (raw, edges) in enumerate(zip(raws, runs)):
+            found.update({(part, index, flop): value for (index, flop), value in
+                          captures(read_run(raw, len(edges)), edges).items()})
+        return found
+
+    low, high = search(run, runs)
+    for name, value in figures(low, high).items():
+        print(f"{name} = {value:.6g}")
+    print(f"runs = {count[0]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TimingError, OSError) as error:
+        sys.exit(f"logic_timing: {error}")

@@ -11,7 +11,7 @@ make        # installs the package, sizes the unit, builds every layout and runs
 make test   # installs the package and runs the tests
 ```
 
-`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI runs it after sign-off.
+`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI runs the same script beside the sign-off. `python3 benches/logic_checks.py` compares the CLK-to-gate delay and one setup time of dac6_logic with second measurements (doc/dac6_logic.md, section 6), outside CI.
 
 The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
 
@@ -36,7 +36,8 @@ The cells built so far are listed in the table below. `make layout` empties buil
 | dac6_dff | master-slave flip-flop on the rising CLK edge, Q and QB | 27.46 um x 21.40 um |
 | dac6_driver | switch-pair driver, DP and DN never low together, both low in power-down | 28.55 um x 21.40 um |
 | dac6_rx | input receiver, a DVDD inverter under an AVDD level shifter | see doc/dac6_logic_cells.md |
-| dac6_logic_row | every logic cell abutted in two rows, the upper one flipped onto the shared AVDD rail, for DRC | 97.93 um x 42.80 um |
+| dac6_logic_row | every logic cell abutted in two rows, the upper one flipped onto the shared AVDD rail, for DRC | 114.04 um x 42.80 um |
+| dac6_logic | receivers, thermometer decoder, delays, CLK and PD buffers, ten flip-flops and ten drivers in four rows joined by the channel router | 292.00 um x 99.67 um, see doc/dac6_logic.md |
 
 ## 4. Mismatch fit
 
@@ -58,4 +59,4 @@ kutsize cell --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95 --prove
 
 ## 6. Tests
 
-`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI. benches/rx.sp is the bench of the input receiver at 100 MHz, which signoff runs at every corner, and `python3 benches/rx_crossings.py` runs it once at its crossings, outside CI.
+`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI. benches/rx.sp is the bench of the input receiver at 100 MHz, which signoff runs at every corner, and `python3 benches/rx_crossings.py` runs it once at its crossings, outside CI. benches/logic_codes.sp (typed out by benches/logic_codes.py), benches/logic_timing.py and benches/logic_leak.sp are the benches of dac6_logic, which signoff runs at every corner: every code at 100 MHz, setup and hold at the D pins, and the supply currents in power-down.

@@ -1,0 +1,82 @@
+# dac6_logic
+
+## 1. Design
+
+dac6_logic is the digital front end of dac6. It takes the code D[5:0], CLK and PD at DVDD levels and gives the twenty switch gates DP0 to DP9 and DN0 to DN9 of dac6_core, swinging between VSS and AVDD. It is built from the cells of doc/dac6_logic_cells.md only: eight receivers, the thermometer decoder of the three top bits, delays on the three bottom bits, one clock buffer, ten retiming flip-flops on that buffer and ten switch drivers.
+
+A code is loaded on the rising edge of CLK, and every switch gate changes on that edge. While PD is high every gate is low, so every switch is off, and the flip-flops keep the code. They are not cleared by PD and their clock is not gated, so with CLK stopped the code loaded last returns when PD falls, and a CLK edge while PD is high still loads D.
+
+## 2. Pins
+
+The pins are listed in the table below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| D0 to D5 | input | DVDD | code, offset binary, loaded on the rising edge of CLK |
+| CLK | input | DVDD | update clock, 100 MHz at most |
+| PD | input | DVDD | power-down, active high: every gate low |
+| DP0 to DP9 | output | AVDD | gate of the switch to IOUTP of cell C0 to C9, high when the cell is on |
+| DN0 to DN9 | output | AVDD | gate of the switch to IOUTN, the complement of DPk |
+| DVDD | supply | | 1.2 V, the receivers' DVDD inverters only |
+| AVDD, VSS | supply | | 3.3 V and ground |
+
+Cell C0 carries one unit, C1 two and C2 four, and they follow D0, D1 and D2. C3 to C9 carry eight units each and are the thermometer code of D5 to D3, C3 switching first (on from code 8) and C9 last (on from code 56), as in the table below, where b is the value of D5 to D3.
+
+| Cell | On when |
+|---|---|
+| C3 | b >= 1 |
+| C4 | b >= 2 |
+| C5 | b >= 3 |
+| C6 | b >= 4 |
+| C7 | b >= 5 |
+| C8 | b >= 6 |
+| C9 | b = 7 |
+
+## 3. Circuit
+
+kutsize/place/logic_block.py holds the block as one table of instances, each with its cell, its row and the nets on its ports, and `kutsize place` types out cells/dac6_logic.spice from it and draws the layout from it. The paths from the pins to the flip-flops are the following.
+
+- D0 to D2: receiver, two dac6_buf and two dac6_inv.
+- D3 and D4: receiver and dac6_buf (b0 and b1), then the first level of the decoder: an inverter gives not b1, a NOR gives not (b1 or b0) and a NAND not (b1 and b0).
+- D5: receiver, dac6_inv and dac6_buf, which give not b2 strongly enough for the seven gates of the second level.
+- Second level: C3 to C5 are NAND gates of not b2 with the first level, C6 an inverter of not b2, and C7 to C9 NOR gates of not b2 with the first level.
+- CLK: receiver and one dac6_buf, which drives the CLK pins of all ten flip-flops.
+- PD: receiver and one dac6_buf, which drives the PD pins of all ten drivers.
+
+The first dac6_buf of every D path delays it beyond the clock buffer, so that hold at the D pins is not positive although the flip-flop alone needs 0.2 ns. The second dac6_buf of the bottom bits matches their delay to the decoder's, whose gates drive longer wires and, for not b2, seven loads. Each flip-flop's Q drives the A input of its driver, and each driver gives DP = Q and DN = not Q, never low together.
+
+## 4. Layout
+
+The cells stand in four rows of the cells' common height (21.40 um), each row abutted from the left: the ten drivers at the bottom, C0 to C9 from left to right, the ten flip-flops above them in the same order, the decoder, delays and the two buffers, and the eight receivers at the top (D0, D1, D2, CLK, D3, D4, D5, PD). Between the rows lie routing channels, joined by the router of kutsize/place/channel.py. A port is reached where a PMOS stub of the cell meets the port's Metal3 track, by a Via4 on that stub, or elsewhere on the track by a stacked Via3 and Via4 clear of the cell's own Metal4. A Metal5 line runs from there over the cell to a Metal4 track of the channel next to it. Lines of different nets keep 0.5 um apart between centres wherever they could meet, so a channel needs no vertical ordering of its tracks, which are given by the left-edge rule. The PD net of the drivers runs in two channels, which meet in a Metal5 spine right of the rows. The router checks the spacing and the connection of every net it draws.
+
+The inputs and DVDD leave at the top edge and the twenty gates at the bottom edge, on Metal5, each labelled where it leaves. The gates leave in the order DP0, DN0, DP1 and so on to DN9, from left to right, the order of the switch row of dac6_core, at the x positions in the table below. AVDD and VSS are labelled on two Metal2 straps at the left edge, which join the rails of every row.
+
+| Gate | x, um | Gate | x, um |
+|---|---|---|---|
+{GATES}
+
+The inputs leave at x = {INPUTS} um. The block measures {SIZE}. Its three channels hold 2, 6 and 11 tracks from the bottom up.
+
+## 5. Benches
+
+signoff judges every row of the table below at the four corners of the specification on the extracted block (`signoff run signoff/dac6.toml`). The rows are the project's own.
+
+{ROWS}
+
+benches/logic_codes.sp, typed out by benches/logic_codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic_codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
+
+benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in a setup run and a hold run of its own, each with a CLK period of 3 ns. Every test edge follows a preset edge that loads the old code, and at the test edge the three bottom bits and one top bit move together. The top bit moves over the other two top bits at 0 and again at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder (one background alone gave a setup time 75 ps short at slow in a design run). A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs at the window's high end (1.2 ns), which must pass and gives the settled delays, and six bisection steps follow over the window from -1.2 ns, so each figure is the least passing offset within 37.5 ps, and every search must have failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
+
+{TIMING}
+
+The top block's static bench is to change D at the largest setup time before the CLK edge on even codes and at the largest hold time after it on odd codes, from this table.
+
+benches/logic_leak.sp holds PD high, sets every D pin and CLK to 0 V and then to DVDD, and reads the AVDD and DVDD currents at an operating point with the gates open. The share of the 1000 nA power-down budget is 200 nA for the hv logic and 100 nA for the eight DVDD inverters.
+
+## 6. Checks of the figures
+
+{CHECKS}
+
+## 7. Misses
+
+{MISSES}
