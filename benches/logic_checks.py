@@ -83,44 +83,39 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     runs = logic_timing.plan()
     count = [0]
 
-    def run(offsets, only=None):
+    def run(offsets, period):
         step = folder / f"step{count[0]:02d}"
         count[0] += 1
-        parts = [0, 1] if only is None else [only]
-        raws = logic_timing.simulate([step / ("setup", "hold")[part] for part in parts],
-                                     [logic_timing.deck(header, netlist, runs[part], offsets) for part in parts])
+        raws = logic_timing.simulate([step / "setup", step / "hold"],
+                                     [logic_timing.deck(header, netlist, edges, offsets, period) for edges in runs])
         found = {}
-        for part, raw in zip(parts, raws):
-            found.update({(part, index, flop): value for (index, flop), value in
-                          logic_timing.captures(logic_timing.read_run(raw, len(runs[part])), runs[part]).items()})
-        for part in (0, 1):
-            if part not in parts:
-                found.update({(part, index, flop): (True, None) for index in range(len(runs[part]))
-                              for flop in range(10)})
+        for part, raw in enumerate(raws):
+            found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
+                logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
         return found
 
     reference = {}
 
-    def remember(offsets):
-        found = run(offsets)
+    def remember(offsets, period):
+        found = run(offsets, period)
         if not reference:
             reference.update(found)
         return found
 
-    low, high = logic_timing.search(remember, runs)
+    low, high, period = logic_timing.search(remember, runs)
     setups = [s for s in logic_timing.SEARCHES if s.kind == "setup"]
     worst = max(setups, key=lambda s: high[s])
     resolution = high[worst] - low[worst]
 
-    # one run a swept offset, the other searches at the window's high end
+    # one setup run a swept offset, every other search at its least passing offset
     offsets = [high[worst] + (index - SWEEP // 2) * resolution for index in range(SWEEP)]
 
     def one(offset):
-        trial = {s: logic_timing.WINDOW[1] for s in logic_timing.SEARCHES}
+        trial = dict(high)
         trial[worst] = offset
         step = folder / f"sweep{offsets.index(offset):02d}"
-        raw = logic_timing.simulate([step], [logic_timing.deck(header, netlist, runs[0], trial)])[0]
-        part = logic_timing.captures(logic_timing.read_run(raw, len(runs[0])), runs[0])
+        raw = logic_timing.simulate([step], [logic_timing.deck(header, netlist, runs[0], trial, period)])[0]
+        part = logic_timing.captures(logic_timing.read_run(raw, len(runs[0]), period), runs[0], period)
         found = {(0, index, flop): value for (index, flop), value in part.items()}
         found.update({(1, index, flop): (True, None) for index in range(len(runs[1])) for flop in range(10)})
         return logic_timing.passes(runs, found, reference)[worst]
@@ -131,7 +126,8 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     if not passing or all(verdicts) or verdicts != sorted(verdicts):
         raise CheckError(f"the sweep of {worst.name} does not change from failing to passing once: "
                          f"{list(zip(offsets, verdicts))}")
-    return {"search": worst.name, "bisection_ns": high[worst] * 1e9, "resolution_ps": resolution * 1e12,
+    return {"search": worst.name, "period_ns": period * 1e9, "bisection_ns": high[worst] * 1e9,
+            "resolution_ps": resolution * 1e12,
             "sweep_ns": min(passing) * 1e9,
             "sweep": [{"offset_ns": offset * 1e9, "passes": ok} for offset, ok in zip(offsets, verdicts)],
             "runs": count[0] + SWEEP}

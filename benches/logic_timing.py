@@ -9,6 +9,7 @@ of the D edge against CLK, every search of a step in one transient run.
 signoff runs it once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
 set; it prints the figures as "name = number" and exits non-zero when a run fails."""
 
+import math
 import os
 import subprocess
 import sys
@@ -21,10 +22,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import rawfile  # noqa: E402
 
-PERIOD    = 3e-9         # one cycle of the searches' clock
+PERIOD    = 3e-9         # CLK period of the run at the window's high end
+SHORTEST  = 2e-9         # least CLK period of the bisection steps
+SPARE     = 0.3e-9       # a step's period over the pushed-out delay, and its window's ends inside half of it
 SLOPE     = 0.1e-9       # D and CLK ramps at the pins
 LEAD      = 6e-9         # start of the run to the first edge
-WINDOW    = (-1.2e-9, 1.2e-9)     # offsets searched, low end failing and high end passing
+HIGH_END  = 1.2e-9       # offset of the first run, which must pass and gives the settled delays
 STEPS     = 6            # bisection steps after the run at the window's high end
 PUSHOUT   = 1.1          # a captured Q may switch this much later than with D settled
 CHECK     = 0.1e-9       # Q is judged this long before the next edge
@@ -114,21 +117,21 @@ def plan():
     return runs["setup"], runs["hold"]
 
 
-def edge_times(count):
+def edge_times(count, period=PERIOD):
     """Times at which each edge's CLK ramp starts."""
-    return [LEAD + index * PERIOD for index in range(count)]
+    return [LEAD + index * period for index in range(count)]
 
 
-def waveforms(edges, offsets):
+def waveforms(edges, offsets, period=PERIOD):
     """Level changes of each D pin as (start of ramp, new level), from the offsets of a step."""
     levels = {pin: (edges[0].before >> pin) & 1 for pin in PINS}
     initial = dict(levels)
     changes = {pin: [] for pin in PINS}
-    for edge, at in zip(edges, edge_times(len(edges))):
+    for edge, at in zip(edges, edge_times(len(edges), period)):
         for pin in PINS:
             level = (edge.before >> pin) & 1
             if level != levels[pin]:
-                changes[pin].append((at - PERIOD / 2, level))
+                changes[pin].append((at - period / 2, level))
                 levels[pin] = level
         if edge.kind == "preset":
             continue
@@ -144,14 +147,14 @@ def waveforms(edges, offsets):
     return initial, changes
 
 
-def deck(header, netlist, edges, offsets):
-    initial, changes = waveforms(edges, offsets)
-    stop = edge_times(len(edges))[-1] + PERIOD
+def deck(header, netlist, edges, offsets, period=PERIOD):
+    initial, changes = waveforms(edges, offsets, period)
+    stop = edge_times(len(edges), period)[-1] + period
     lines = ["dac6_logic setup and hold search, one step",
              f".include {header}", f".include {netlist}", ".options klu rshunt=1e12",
              "Vavdd  avdd  0  {vdd}", "Vdvdd  dvdd  0  {dvdd}",
-             f"Vclk   clk  0  PULSE(0 {{dvdd}} {LEAD - PERIOD:.6g} {SLOPE:.6g} {SLOPE:.6g} "
-             f"{PERIOD / 2 - SLOPE:.6g} {PERIOD:.6g})",
+             f"Vclk   clk  0  PULSE(0 {{dvdd}} {LEAD - period:.6g} {SLOPE:.6g} {SLOPE:.6g} "
+             f"{period / 2 - SLOPE:.6g} {period:.6g})",
              "Vpd    pd   0  0",
              # The D pins are ramps in B sources, which set no breakpoints, so that an
              # offset that falls just past a time point does not stop the run.
@@ -185,7 +188,7 @@ def crossings(time, wave, level):
     return found
 
 
-def read_run(path, count):
+def read_run(path, count, period=PERIOD):
     try:
         vectors = rawfile.read_raw(path)
     except rawfile.RawError as error:
@@ -194,12 +197,12 @@ def read_run(path, count):
     for name in names:
         if name not in vectors or not np.all(np.isfinite(vectors[name])):
             raise TimingError(f"{path} holds no finite node {name}")
-    if vectors["time"][-1] < edge_times(count)[-1] + PERIOD - 1e-12:
+    if vectors["time"][-1] < edge_times(count, period)[-1] + period - 1e-12:
         raise TimingError(f"the run in {path.parent} stops at {vectors['time'][-1] * 1e9:.3f} ns")
     return vectors
 
 
-def captures(vectors, edges):
+def captures(vectors, edges, period=PERIOD):
     """For each judged edge and flip-flop: (held the expected value, delay of its switch or None).
     A flip-flop that already holds the expected value must not move; one that does not
     must cross AVDD/2 once, toward it."""
@@ -208,12 +211,12 @@ def captures(vectors, edges):
     clock = [t for t, sense in crossings(time, vectors["clk"], float(np.mean(vectors["dvdd"])) / 2)
              if sense > 0]
     found = {}
-    for index, (edge, start) in enumerate(zip(edges, edge_times(len(edges)))):
+    for index, (edge, start) in enumerate(zip(edges, edge_times(len(edges), period))):
         pins = [t for t in clock if abs(t - (start + SLOPE / 2)) < SLOPE]
         if len(pins) != 1:
             raise TimingError(f"edge {index}: the CLK pin rises {len(pins)} times where once is planned")
         at = pins[0]
-        end = start + PERIOD - CHECK
+        end = start + period - CHECK
         for flop, bit in enumerate(edge.expected()):
             wave = vectors[f"xdut.q{flop}"]
             level = float(np.interp(end, time, wave)) / avdd
@@ -286,39 +289,55 @@ def simulate(folders, texts):
     return [folder / RAW for folder in folders]
 
 
-def search(run, runs):
-    """Brackets of every search after STEPS bisections of the window. run(offsets) gives
-    the captures of one step. The window's high end must pass, and every search must
-    fail at some step, so that its bracket is a real one."""
-    low = {s: WINDOW[0] for s in SEARCHES}
-    high = {s: WINDOW[1] for s in SEARCHES}
+def step_period(reference):
+    """The bisection's CLK period: the longest settled delay pushed out, plus SPARE, on a 0.1 ns grid."""
+    delays = [delay for _, delay in reference.values() if delay is not None]
+    if not delays:
+        raise TimingError("the run at the window's high end switched no flip-flop")
+    needed = PUSHOUT * max(delays) + SPARE
+    return min(max(SHORTEST, math.ceil(round(needed / 1e-10, 6)) * 1e-10), PERIOD)
 
-    # the high ends come first, because their captures are the settled delays
-    reference = run(dict(high))
+
+def search(run, runs):
+    """Brackets of every search after STEPS bisections. run(offsets, period) gives the
+    captures of one step. The first run, at HIGH_END with the longest period, must
+    pass and gives the settled delays, which set a shorter period for the steps and
+    a window that fits it. Every search must pass and fail at some step, so that its
+    bracket is a real one."""
+    reference = run({s: HIGH_END for s in SEARCHES}, PERIOD)
     ends = passes(runs, reference, reference)
     if not all(ends.values()):
         failing = [s.name for s, ok in ends.items() if not ok]
         raise TimingError(f"the window's high end fails for {', '.join(failing)}")
 
-    failed = set()
+    period = step_period(reference)
+    edge = min(HIGH_END, period / 2 - SPARE)
+    low = {s: -edge for s in SEARCHES}
+    high = {s: edge for s in SEARCHES}
+    failed, passed = set(), set()
     for _ in range(STEPS):
         middle = {s: (low[s] + high[s]) / 2 for s in SEARCHES}
-        verdicts = passes(runs, run(middle), reference)
+        verdicts = passes(runs, run(middle, period), reference)
         for s, ok in verdicts.items():
             if ok:
                 high[s] = middle[s]
+                passed.add(s)
             else:
                 low[s] = middle[s]
                 failed.add(s)
     never = [s.name for s in SEARCHES if s not in failed]
     if never:
         raise TimingError(f"the window's low end is not a failing one for {', '.join(never)}")
-    return low, high
+    never = [s.name for s in SEARCHES if s not in passed]
+    if never:
+        raise TimingError(f"no step passes for {', '.join(never)}, whose time lies beyond the window")
+    return low, high, period
 
 
-def figures(low, high):
+def figures(low, high, period):
     """The least passing offset of every search, and the worst setup and hold of the block."""
     found = {s.name + "_ns": high[s] * 1e9 for s in SEARCHES}
+    found["period_ns"] = period * 1e9
     found["setup_ns"] = max(high[s] for s in SEARCHES if s.kind == "setup") * 1e9
     found["hold_ns"] = max(high[s] for s in SEARCHES if s.kind == "hold") * 1e9
     found["resolution_ps"] = max(high[s] - low[s] for s in SEARCHES) * 1e12
@@ -334,19 +353,19 @@ def main():
     runs = plan()
     count = [0]
 
-    def run(offsets):
+    def run(offsets, period):
         step = Path(folder) / f"step{count[0]:02d}"
         count[0] += 1
         raws = simulate([step / name for name in ("setup", "hold")],
-                        [deck(header, netlist, edges, offsets) for edges in runs])
+                        [deck(header, netlist, edges, offsets, period) for edges in runs])
         found = {}
         for part, (raw, edges) in enumerate(zip(raws, runs)):
             found.update({(part, index, flop): value for (index, flop), value in
-                          captures(read_run(raw, len(edges)), edges).items()})
+                          captures(read_run(raw, len(edges), period), edges, period).items()})
         return found
 
-    low, high = search(run, runs)
-    for name, value in figures(low, high).items():
+    low, high, period = search(run, runs)
+    for name, value in figures(low, high, period).items():
         print(f"{name} = {value:.6g}")
     print(f"runs = {count[0]}")
 

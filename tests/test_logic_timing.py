@@ -94,7 +94,8 @@ def fake_run(thresholds):
     """Captures of a block whose searches pass at offsets of at least their thresholds."""
     runs = timing.plan()
 
-    def run(offsets):
+    def run(offsets, period):
+        assert period in (timing.PERIOD, timing.SHORTEST)
         found = {}
         for part, edges in enumerate(runs):
             for index, edge in enumerate(edges):
@@ -113,12 +114,13 @@ def test_the_search_brackets_each_threshold_and_takes_the_worst(first, second):
     thresholds[timing.Search("hold", "fall", 4)] = second
     thresholds[timing.Search("setup", "rise", 5)] = 0.61e-9
     run, runs = fake_run(thresholds)
-    low, high = timing.search(run, runs)
-    resolution = (timing.WINDOW[1] - timing.WINDOW[0]) / 2 ** timing.STEPS
+    low, high, period = timing.search(run, runs)
+    assert period == timing.SHORTEST
+    resolution = (period - 2 * timing.SPARE) / 2 ** timing.STEPS
     for search, threshold in thresholds.items():
         assert low[search] < threshold <= high[search]
         assert high[search] - low[search] == pytest.approx(resolution)
-    found = timing.figures(low, high)
+    found = timing.figures(low, high, period)
     assert found["hold_ns"] == pytest.approx(high[timing.Search("hold", "rise", 1)] * 1e9 if first > second
                                              else high[timing.Search("hold", "fall", 4)] * 1e9)
     assert found["hold_ns"] == pytest.approx(max(first, second) * 1e9, abs=resolution * 1e9)
@@ -131,6 +133,21 @@ def test_a_failing_high_end_is_refused():
     run, runs = fake_run(thresholds)
     with pytest.raises(timing.TimingError, match="high end fails for setup_d2_fall"):
         timing.search(run, runs)
+
+
+def test_a_time_beyond_the_shorter_window_is_refused():
+    thresholds = {search: 0.0 for search in timing.SEARCHES}
+    thresholds[timing.Search("setup", "rise", 4)] = 0.9e-9
+    run, runs = fake_run(thresholds)
+    with pytest.raises(timing.TimingError, match="no step passes for setup_d4_rise"):
+        timing.search(run, runs)
+
+
+@pytest.mark.parametrize("delay, period", [(2.4e-9, 3.0e-9), (1.5e-9, 2.0e-9), (1.7e-9, 2.2e-9),
+                                           (2.6e-9, 3.0e-9)])
+def test_the_steps_period_covers_the_pushed_out_delay(delay, period):
+    reference = {(0, 1, 0): (True, delay), (0, 1, 1): (True, delay * 0.9), (0, 1, 2): (True, None)}
+    assert timing.step_period(reference) == pytest.approx(period)
 
 
 def test_a_search_that_never_fails_is_refused():

@@ -53,21 +53,57 @@ The inputs and DVDD leave at the top edge and the twenty gates at the bottom edg
 
 | Gate | x, um | Gate | x, um |
 |---|---|---|---|
-{GATES}
+| DP0 | 15.40 | DN0 | 30.67 |
+| DP1 | 43.95 | DN1 | 59.22 |
+| DP2 | 72.50 | DN2 | 87.77 |
+| DP3 | 101.05 | DN3 | 116.32 |
+| DP4 | 129.60 | DN4 | 144.87 |
+| DP5 | 158.15 | DN5 | 173.42 |
+| DP6 | 186.70 | DN6 | 201.97 |
+| DP7 | 215.25 | DN7 | 230.52 |
+| DP8 | 243.80 | DN8 | 259.07 |
+| DP9 | 272.35 | DN9 | 287.62 |
 
-The inputs leave at x = {INPUTS} um. The block measures {SIZE}. Its three channels hold 2, 6 and 11 tracks from the bottom up.
+The inputs leave at x = 11.31 (D0), 46.78 (D1), 82.25 (D2), 117.72 (CLK), 153.19 (D3), 188.66 (D4), 224.13 (D5), 259.60 (PD) and 32.05 (DVDD) um. The block measures 292.00 um x 99.67 um. Its three channels hold 2, 6 and 11 tracks from the bottom up.
 
 ## 5. Benches
 
 signoff judges every row of the table below at the four corners of the specification on the extracted block (`signoff run signoff/dac6.toml`). The rows are the project's own.
 
-{ROWS}
+The figures were measured by `signoff sim signoff/dac6.toml` with the benches logic_codes, logic_timing and logic_leak at commit e1ccaf0, on the extracted block, and CI judges the same rows in the whole sign-off. The delays and skews are in ns, the currents in nA.
+
+| Row | Limit | typ | slow | fast | hot |
+|---|---|---|---|---|---|
+| logic_wrong_codes | 0 | 0 | 0 | 0 | 0 |
+| logic_missed_edges | 0 | 0 | 0 | 0 | 0 |
+| logic_pd_errors | 0 | 0 | 0 | 0 | 0 |
+| logic_clk_to_gate (stretch) | at most 1.5 ns | 2.642 | 4.094 | 1.882 | 2.613 |
+| logic_skew_rise (stretch) | at most 0.3 ns | 0.291 | 0.455 | 0.206 | 0.298 |
+| logic_skew_fall (stretch) | at most 0.3 ns | 0.367 | 0.578 | 0.259 | 0.374 |
+| logic_setup | at most 2 ns | 0.600 | 0.938 | 0.412 | 0.600 |
+| logic_hold | at most 0 ns | -0.225 | -0.300 | -0.150 | -0.225 |
+| logic_leak_avdd, inputs low / high | at most 200 nA | 8.08 / 7.92 | 17.73 / 15.82 | 9.00 / 8.76 | 108.23 / 102.91 |
+| logic_leak_dvdd, inputs low / high | at most 100 nA | 2.69 / 0.25 | 4.10 / 13.92 | 6.63 / 0.03 | 88.12 / 89.18 |
 
 benches/logic_codes.sp, typed out by benches/logic_codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic_codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
 
-benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in a setup run and a hold run of its own, each with a CLK period of 3 ns. Every test edge follows a preset edge that loads the old code, and at the test edge the three bottom bits and one top bit move together. The top bit moves over the other two top bits at 0 and again at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder (one background alone gave a setup time 75 ps short at slow in a design run). A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs at the window's high end (1.2 ns), which must pass and gives the settled delays, and six bisection steps follow over the window from -1.2 ns, so each figure is the least passing offset within 37.5 ps, and every search must have failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
+benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in a setup run and a hold run of its own. Every test edge follows a preset edge that loads the old code, and at the test edge the three bottom bits and one top bit move together. The top bit moves over the other two top bits at 0 and again at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder (one background alone gave a setup time 75 ps short at slow in a design run). A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs with every D edge 1.2 ns from the CLK edge and a CLK period of 3 ns. It must pass, and it gives each flip-flop's settled delay from the CLK pin. The six bisection steps that follow run with a period of the longest settled delay times 1.1, plus 0.3 ns, rounded up to 0.1 ns and kept between 2 ns and 3 ns, over a window that ends 0.3 ns inside half that period (1.2 ns at most). Each figure is the least passing offset, to one sixty-fourth of the window (37.5 ps with the 3 ns period of slow), and every search must have passed and failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
 
-{TIMING}
+| Pin | Edge | Setup typ | Setup slow | Setup fast | Setup hot | Hold typ | Hold slow | Hold fast | Hold hot |
+|---|---|---|---|---|---|---|---|---|---|
+| D0 | rising | 0.300 | 0.412 | 0.225 | 0.300 | -0.225 | -0.300 | -0.150 | -0.225 |
+| D0 | falling | 0.375 | 0.600 | 0.263 | 0.375 | -0.300 | -0.525 | -0.188 | -0.300 |
+| D1 | rising | 0.300 | 0.412 | 0.225 | 0.300 | -0.225 | -0.338 | -0.188 | -0.225 |
+| D1 | falling | 0.375 | 0.600 | 0.263 | 0.338 | -0.300 | -0.487 | -0.188 | -0.300 |
+| D2 | rising | 0.300 | 0.450 | 0.225 | 0.300 | -0.263 | -0.338 | -0.188 | -0.263 |
+| D2 | falling | 0.375 | 0.600 | 0.263 | 0.375 | -0.338 | -0.525 | -0.188 | -0.300 |
+| D3 | rising | 0.338 | 0.525 | 0.263 | 0.338 | -0.225 | -0.375 | -0.150 | -0.263 |
+| D3 | falling | 0.600 | 0.938 | 0.412 | 0.600 | -0.300 | -0.487 | -0.188 | -0.263 |
+| D4 | rising | 0.450 | 0.675 | 0.338 | 0.450 | -0.263 | -0.412 | -0.150 | -0.263 |
+| D4 | falling | 0.600 | 0.900 | 0.412 | 0.562 | -0.300 | -0.487 | -0.188 | -0.300 |
+| D5 | rising | 0.375 | 0.600 | 0.263 | 0.375 | -0.263 | -0.412 | -0.188 | -0.263 |
+| D5 | falling | 0.525 | 0.787 | 0.375 | 0.525 | -0.263 | -0.450 | -0.188 | -0.263 |
+| all | largest | 0.600 | 0.938 | 0.412 | 0.600 | -0.225 | -0.300 | -0.150 | -0.225 |
 
 The top block's static bench is to change D at the largest setup time before the CLK edge on even codes and at the largest hold time after it on odd codes, from this table.
 
