@@ -104,7 +104,7 @@ def deck():
         ".control",
         "set filetype=binary",
         f"save {probes}",
-        f"tran 50p {STOP * 1e9:.1f}n",
+        f"tran 100p {STOP * 1e9:.1f}n",
         "write logic_codes.raw",
         ".endc",
         "",

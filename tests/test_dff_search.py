@@ -36,6 +36,7 @@ PUSHOUT = 1.1
 SWEEP_START   = -70e-12
 SWEEP_SPACING = 5e-12
 SWEEP_POINTS  = 40
+SWEEP_CHUNKS  = 4               # decks of the sweep, run side by side
 SWEEP_BOUND   = 0.001           # ns
 
 # Plain trig and targ measures of a PWL stimulus agree with the deck's
@@ -69,11 +70,11 @@ def window(text, entry, low, high):
 # Variants of the deck
 # ============================================================================
 
-def sweep_deck():
+def sweep_deck(first, count):
     loop = f"""alterparam pattern_at = 1
 alterparam events_at = 0
-let point = 0
-while point lt {SWEEP_POINTS}
+let point = {first}
+while point lt {first + count}
   let value = {SWEEP_START} + point * {SWEEP_SPACING}
   alterparam setup_rise = $&value
   alterparam setup_fall = $&value
@@ -153,11 +154,13 @@ def simulate(kit, cells, text, name):
 
 @pytest.fixture(scope="module")
 def logs(kit, extracted):
-    """Every run of this file at typ, two at a time."""
+    """Every run of this file at typ, side by side on the session's cores."""
     cells = "".join(extracted[cell] + "\n" for cell in CELLS)
-    decks = {"search": TEXT, "sweep": sweep_deck(), "clock": clock_deck(),
-             "just_wider": narrow_deck("0.999e-9"), "just_narrower": narrow_deck("1.001e-9")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    chunk = SWEEP_POINTS // SWEEP_CHUNKS
+    decks = {"search": TEXT, "clock": clock_deck(),
+             "just_wider": narrow_deck("0.999e-9"), "just_narrower": narrow_deck("1.001e-9"),
+             **{f"sweep{index}": sweep_deck(index * chunk, chunk) for index in range(SWEEP_CHUNKS)}}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(simulate, kit, cells, text, name) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -181,10 +184,11 @@ def test_the_search_converges_at_typ(logs):
     assert found["hold_ns"] == max(found["hold_rise_ns"], found["hold_fall_ns"])
 
 
-def sweep_points(log):
-    rows = [line.split()[2:] for line in log.splitlines() if line.startswith("sweep ")]
-    assert len(rows) == SWEEP_POINTS, f"the sweep printed {len(rows)} of {SWEEP_POINTS} points"
-    return [[float(value) for value in row] for row in rows]
+def sweep_points(logs):
+    rows = [line.split()[1:] for log in logs for line in log.splitlines() if line.startswith("sweep ")]
+    assert sorted(int(row[0]) for row in rows) == list(range(SWEEP_POINTS)), \
+        f"the sweep printed {len(rows)} of {SWEEP_POINTS} points"
+    return [[float(value) for value in row[1:]] for row in rows]
 
 
 def crossing(points, settled, supply, high):
@@ -204,8 +208,8 @@ def crossing(points, settled, supply, high):
 def test_the_sweep_finds_the_search_setup(logs):
     search, problems = figures(logs["search"])
     assert problems == []
-    reference, _ = figures(logs["sweep"])
-    points = sweep_points(logs["sweep"])
+    reference, _ = figures(logs["sweep0"])
+    points = sweep_points([logs[f"sweep{index}"] for index in range(SWEEP_CHUNKS)])
     supply = CORNERS["typ"].avdd
     rise = crossing([row[0:4] for row in points], reference["clk_q_rise_ns"], supply, high=True)
     fall = crossing([row[4:8] for row in points], reference["clk_q_fall_ns"], supply, high=False)

@@ -11,7 +11,7 @@ make        # installs the package, sizes the unit, builds every layout and runs
 make test   # installs the package and runs the tests
 ```
 
-`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI runs the same script beside the sign-off. `python3 benches/logic_checks.py` compares the CLK-to-gate delay and one setup time of dac6_logic with second measurements (doc/dac6_logic.md, section 6), outside CI.
+`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI does not run it, because the sign-off benches of dac6_logic fill the time of CI. `python3 benches/logic_checks.py` compares the CLK-to-gate delay and one setup time of dac6_logic with second measurements (doc/dac6_logic.md, section 6), outside CI.
 
 The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
 

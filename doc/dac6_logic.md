@@ -111,8 +111,23 @@ benches/logic_leak.sp holds PD high, sets every D pin and CLK to 0 V and then to
 
 ## 6. Checks of the figures
 
-{CHECKS}
+The figures are compared with second measurements as in the table below.
+
+| Figure | Second measurement | Result |
+|---|---|---|
+| decoder function (tests/test_logic_block.py) | the table's gates evaluated as logic for all 64 codes | every code gives its ten cells |
+| CLK-to-gate delay at slow (benches/logic_checks.py) | the sum of the characterised delays along the path of the longest delay: receiver rising, dac6_buf rising into four loads, flip-flop clock-to-Q and driver into four loads, each with the edge that the path takes | {SUM} |
+| setup at slow (benches/logic_checks.py) | a sweep of the D edge of the search with the largest setup, nine offsets one resolution apart, the other searches at their least passing offsets | {SWEEP} |
+| leakage at hot | a hand calculation from the cells' currents of doc/dac6_logic_cells.md, section 6: 10 drivers with PD high (24.9 nA), 10 flip-flops (19.5 nA), 8 receivers (34.2 nA AVDD, 87.8 nA to 89.2 nA DVDD), and 11 buffers, 9 inverters, 4 NAND and 4 NOR gates at the mean of their two input states (16.7 nA) | AVDD 95.3 nA against 108.2 nA (inputs low) and 102.9 nA (inputs high), 12% under; DVDD within 0.3 nA |
+| pattern check, delays and skew (tests/test_logic_codes_post.py) | made-up waveforms with known delays, one wrong gate, a gate at 0.899 and 0.901 of AVDD, and a gate left high in power-down | delays within 5 ps, every planted error counted once |
+| bisection (tests/test_logic_timing.py) | a made-up block whose searches pass above known thresholds | every threshold bracketed within one resolution, the worst taken in both orders |
+
+The leakage sum takes each cell at the inputs of its own characterisation, while in the block half of them sit at the other state, which explains the 12%.
 
 ## 7. Misses
 
-{MISSES}
+The CLK-to-gate delay misses its budget of 1.5 ns at slow by 2.6 ns (stretch row logic_clk_to_gate, listed as kutsize:miss:clk_to_gate). The longest path is CLK to DN3 falling as C3 turns on: the receiver (0.73 ns), the clock buffer, the flip-flop (0.95 ns) and the driver's falling output, which waits for the other output to rise so that the two switches are never off together, into the gate of an 8-unit switch. Together with the 1.45 ns that the output pole needs, 4.1 ns leaves no room in the 5 ns settling row of the specification, so the top block is to measure the settling before the cells are changed. Faster cells (a driver whose falling output does not wait for the full rise of the other, a stronger clock-to-Q) or a new split of the settling time are needed.
+
+The skew among the twenty gates exceeds 0.3 ns at slow, typ and hot (stretch rows logic_skew_rise and logic_skew_fall, listed as kutsize:miss:gate_skew). One driver cell drives gates of 1 to 8 units, so the binary cells switch earlier than the unary ones, and DN comes one stage sooner than DP.
+
+The block has not run at the crossings of the specification. The function bench loads each gate pair with its switch cell and 10 fF of line, not with the lines that the top block will draw.
