@@ -30,19 +30,11 @@ class PostError(Exception):
 
 def read_raw(path):
     try:
-        vectors = rawfile.read_raw(path)
+        vectors = rawfile.read_nodes(path, NODES)
     except rawfile.RawError as error:
         raise PostError(str(error)) from None
-    for node in NODES:
-        if node not in vectors:
-            raise PostError(f"{path} holds no node {node}")
-        if not np.all(np.isfinite(vectors[node])):
-            raise PostError(f"node {node} of {path} is not a number throughout")
-    time = vectors["time"]
-    if len(time) < 2 or not np.all(np.diff(time) >= 0):
-        raise PostError(f"the time of {path} does not run forward")
-    if time[-1] < schedule.STOP - 1e-12:
-        raise PostError(f"the run stops at {time[-1] * 1e9:.3f} ns, short of {schedule.STOP * 1e9:.3f} ns")
+    if vectors["time"][-1] < schedule.STOP - 1e-12:
+        raise PostError(f"the run stops at {vectors['time'][-1] * 1e9:.3f} ns, short of {schedule.STOP * 1e9:.3f} ns")
     return vectors
 
 
@@ -55,15 +47,7 @@ def supply(vectors, node):
 
 def crossings(time, wave, level, sense):
     """Times at which the wave crosses the level in the sense given (+1 rising, -1 falling)."""
-    above = wave > level
-    steps = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for index in steps:
-        v0, v1 = wave[index], wave[index + 1]
-        if (v1 > v0) == (sense > 0):
-            t0, t1 = time[index], time[index + 1]
-            found.append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
-    return found
+    return [t for t, found in rawfile.crossings(time, wave, level) if found == sense]
 
 
 def clock_edges(vectors):

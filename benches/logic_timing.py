@@ -178,25 +178,14 @@ def deck(header, netlist, edges, offsets, period=PERIOD):
 # Judging a run
 # ============================================================================
 
-def crossings(time, wave, level):
-    above = wave > level
-    steps = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for index in steps:
-        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-        found.append((float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), 1 if v1 > v0 else -1))
-    return found
+crossings = rawfile.crossings
 
 
 def read_run(path, count, period=PERIOD):
     try:
-        vectors = rawfile.read_raw(path)
+        vectors = rawfile.read_nodes(path, ["time", "clk", "avdd", "dvdd", *(f"xdut.q{k}" for k in range(10))])
     except rawfile.RawError as error:
         raise TimingError(str(error)) from None
-    names = ["time", "clk", "avdd", "dvdd", *(f"xdut.q{k}" for k in range(10))]
-    for name in names:
-        if name not in vectors or not np.all(np.isfinite(vectors[name])):
-            raise TimingError(f"{path} holds no finite node {name}")
     if vectors["time"][-1] < edge_times(count, period)[-1] + period - 1e-12:
         raise TimingError(f"the run in {path.parent} stops at {vectors['time'][-1] * 1e9:.3f} ns")
     return vectors

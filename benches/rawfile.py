@@ -42,3 +42,28 @@ def read_raw(path, most=None):
         raise RawError(f"{path} holds {len(body)} bytes of values, not 8 x {count} x {points}")
     data = np.frombuffer(body, dtype="<f8")
     return {name: data[index::count] for index, name in enumerate(names)}
+
+
+def read_nodes(path, nodes):
+    """The raw file's waveforms, each node present and finite throughout and the time running forward."""
+    vectors = read_raw(path)
+    for node in nodes:
+        if node not in vectors:
+            raise RawError(f"{path} holds no node {node}")
+        if not np.all(np.isfinite(vectors[node])):
+            raise RawError(f"node {node} of {path} is not a number throughout")
+    time = vectors.get("time")
+    if time is None or len(time) < 2 or not np.all(np.diff(time) >= 0):
+        raise RawError(f"the time of {path} does not run forward")
+    return vectors
+
+
+def crossings(time, wave, level):
+    """Times at which the wave crosses the level, linearly between samples, with +1 rising and -1 falling."""
+    above = wave > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in steps:
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        found.append((float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), 1 if v1 > v0 else -1))
+    return found

@@ -27,28 +27,12 @@ class PostError(Exception):
 def read_raw(path):
     """The receiver's waveforms, every node the edges need present and finite throughout."""
     try:
-        vectors = rawfile.read_raw(path)
+        return rawfile.read_nodes(path, NODES)
     except rawfile.RawError as error:
         raise PostError(str(error)) from None
-    for node in NODES:
-        if node not in vectors:
-            raise PostError(f"{path} holds no node {node}")
-        if not np.all(np.isfinite(vectors[node])):
-            raise PostError(f"node {node} of {path} is not a number throughout")
-    if len(vectors["time"]) < 2 or not np.all(np.diff(vectors["time"]) >= 0):
-        raise PostError(f"the time of {path} does not run forward")
-    return vectors
 
 
-def crossings(time, wave, level):
-    """Times at which the wave crosses the level, linearly between samples, with +1 rising and -1 falling."""
-    above = wave > level
-    steps = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for index in steps:
-        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-        found.append((float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), 1 if v1 > v0 else -1))
-    return found
+crossings = rawfile.crossings
 
 
 def supply(vectors, node):

@@ -58,3 +58,21 @@ def test_garbled_file(tmp_path, edit, words):
     path = written(tmp_path, edit(rawfiles.raw(waves(3), "three")))
     with pytest.raises(rawfile.RawError, match=words):
         rawfile.read_raw(path)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda found: found.pop("n2"), "no node n2"),
+    (lambda found: found["n1"].__setitem__(2, np.nan), "not a number"),
+    (lambda found: found["time"].__setitem__(3, 0.0), "does not run forward"),
+])
+def test_a_node_missing_or_broken_is_refused(tmp_path, edit, words):
+    found = waves(3)
+    edit(found)
+    with pytest.raises(rawfile.RawError, match=words):
+        rawfile.read_nodes(written(tmp_path, rawfiles.raw(found, "broken")), ["time", "n1", "n2"])
+
+
+def test_crossings_come_in_order_with_their_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert rawfile.crossings(time, wave, 1.0) == [(0.5, 1), (2.5, -1)]

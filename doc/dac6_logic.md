@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-dac6_logic is the digital front end of dac6. It takes the code D[5:0], CLK and PD at DVDD levels and gives the twenty switch gates DP0 to DP9 and DN0 to DN9 of dac6_core, swinging between VSS and AVDD. It is built from the cells of doc/dac6_logic_cells.md only: eight receivers, the thermometer decoder of the three top bits, delays on the three bottom bits, one clock buffer, ten retiming flip-flops on that buffer and ten switch drivers.
+dac6_logic is the digital front end of dac6. It takes the code D[5:0], CLK and PD at DVDD levels and gives the twenty switch gates DP0 to DP9 and DN0 to DN9 of dac6_core, swinging between VSS and AVDD. It is built from the cells of doc/dac6_logic_cells.md only: eight receivers, the thermometer decoder of the three top bits, delays on the three bottom bits, a clock buffer, a power-down buffer, ten retiming flip-flops on the clock buffer and ten switch drivers.
 
 A code is loaded on the rising edge of CLK, and every switch gate changes on that edge. While PD is high every gate is low, so every switch is off, and the flip-flops keep the code. They are not cleared by PD and their clock is not gated, so with CLK stopped the code loaded last returns when PD falls, and a CLK edge while PD is high still loads D.
 
@@ -70,19 +70,19 @@ The inputs leave at x = 11.31 (D0), 46.78 (D1), 82.25 (D2), 117.72 (CLK), 153.19
 
 signoff judges every row of the table below at the four corners of the specification on the extracted block (`signoff run signoff/dac6.toml`). The rows are the project's own.
 
-The figures were measured by `signoff sim signoff/dac6.toml` with the benches logic_codes, logic_timing and logic_leak at commit e1ccaf0, on the extracted block, and CI judges the same rows in the whole sign-off. The delays and skews are in ns, the currents in nA.
+The figures below are those of CI at commit fa23e47 (`signoff run signoff/dac6.toml` in .ci/run on a clean clone), on the extracted block. The delays and skews are in ns, the currents in nA.
 
 | Row | Limit | typ | slow | fast | hot |
 |---|---|---|---|---|---|
 | logic_wrong_codes | 0 | 0 | 0 | 0 | 0 |
 | logic_missed_edges | 0 | 0 | 0 | 0 | 0 |
 | logic_pd_errors | 0 | 0 | 0 | 0 | 0 |
-| logic_clk_to_gate (stretch) | at most 1.5 ns | 2.642 | 4.094 | 1.882 | 2.613 |
-| logic_skew_rise (stretch) | at most 0.3 ns | 0.291 | 0.455 | 0.206 | 0.298 |
-| logic_skew_fall (stretch) | at most 0.3 ns | 0.367 | 0.578 | 0.259 | 0.374 |
-| logic_setup | at most 2 ns | 0.600 | 0.938 | 0.412 | 0.600 |
-| logic_hold | at most 0 ns | -0.225 | -0.300 | -0.150 | -0.225 |
-| logic_leak_avdd, inputs low / high | at most 200 nA | 8.08 / 7.92 | 17.73 / 15.82 | 9.00 / 8.76 | 108.23 / 102.91 |
+| logic_clk_to_gate (stretch) | at most 1.5 ns | 2.679 | 4.137 | 1.913 | 2.643 |
+| logic_skew_rise (stretch) | at most 0.3 ns | 0.296 | 0.477 | 0.224 | 0.294 |
+| logic_skew_fall (stretch) | at most 0.3 ns | 0.363 | 0.597 | 0.277 | 0.365 |
+| logic_setup | at most 2 ns | 0.609 | 0.938 | 0.416 | 0.569 |
+| logic_hold | at most 0 ns | -0.211 | -0.300 | -0.153 | -0.219 |
+| logic_leak_avdd, inputs low / high | at most 200 nA | 8.08 / 7.92 | 17.73 / 15.81 | 9.00 / 8.76 | 108.23 / 102.91 |
 | logic_leak_dvdd, inputs low / high | at most 100 nA | 2.69 / 0.25 | 4.10 / 13.92 | 6.63 / 0.03 | 88.12 / 89.18 |
 
 benches/logic_codes.sp, typed out by benches/logic_codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic_codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
@@ -91,43 +91,47 @@ benches/logic_timing.py finds setup and hold at each D pin, for a rising and a f
 
 | Pin | Edge | Setup typ | Setup slow | Setup fast | Setup hot | Hold typ | Hold slow | Hold fast | Hold hot |
 |---|---|---|---|---|---|---|---|---|---|
-| D0 | rising | 0.300 | 0.412 | 0.225 | 0.300 | -0.225 | -0.300 | -0.150 | -0.225 |
-| D0 | falling | 0.375 | 0.600 | 0.263 | 0.375 | -0.300 | -0.525 | -0.188 | -0.300 |
-| D1 | rising | 0.300 | 0.412 | 0.225 | 0.300 | -0.225 | -0.338 | -0.188 | -0.225 |
-| D1 | falling | 0.375 | 0.600 | 0.263 | 0.338 | -0.300 | -0.487 | -0.188 | -0.300 |
-| D2 | rising | 0.300 | 0.450 | 0.225 | 0.300 | -0.263 | -0.338 | -0.188 | -0.263 |
-| D2 | falling | 0.375 | 0.600 | 0.263 | 0.375 | -0.338 | -0.525 | -0.188 | -0.300 |
-| D3 | rising | 0.338 | 0.525 | 0.263 | 0.338 | -0.225 | -0.375 | -0.150 | -0.263 |
-| D3 | falling | 0.600 | 0.938 | 0.412 | 0.600 | -0.300 | -0.487 | -0.188 | -0.263 |
-| D4 | rising | 0.450 | 0.675 | 0.338 | 0.450 | -0.263 | -0.412 | -0.150 | -0.263 |
-| D4 | falling | 0.600 | 0.900 | 0.412 | 0.562 | -0.300 | -0.487 | -0.188 | -0.300 |
-| D5 | rising | 0.375 | 0.600 | 0.263 | 0.375 | -0.263 | -0.412 | -0.188 | -0.263 |
-| D5 | falling | 0.525 | 0.787 | 0.375 | 0.525 | -0.263 | -0.450 | -0.188 | -0.263 |
-| all | largest | 0.600 | 0.938 | 0.412 | 0.600 | -0.225 | -0.300 | -0.150 | -0.225 |
+| D0 | rising | 0.281 | 0.412 | 0.219 | 0.284 | -0.211 | -0.300 | -0.175 | -0.219 |
+| D0 | falling | 0.375 | 0.600 | 0.241 | 0.350 | -0.305 | -0.487 | -0.197 | -0.306 |
+| D1 | rising | 0.281 | 0.450 | 0.219 | 0.284 | -0.211 | -0.338 | -0.175 | -0.219 |
+| D1 | falling | 0.375 | 0.600 | 0.241 | 0.350 | -0.305 | -0.487 | -0.197 | -0.306 |
+| D2 | rising | 0.305 | 0.450 | 0.241 | 0.306 | -0.258 | -0.375 | -0.197 | -0.263 |
+| D2 | falling | 0.375 | 0.600 | 0.263 | 0.372 | -0.328 | -0.562 | -0.219 | -0.306 |
+| D3 | rising | 0.328 | 0.525 | 0.241 | 0.350 | -0.234 | -0.412 | -0.153 | -0.241 |
+| D3 | falling | 0.609 | 0.938 | 0.416 | 0.569 | -0.281 | -0.487 | -0.197 | -0.284 |
+| D4 | rising | 0.445 | 0.713 | 0.328 | 0.438 | -0.258 | -0.375 | -0.175 | -0.263 |
+| D4 | falling | 0.586 | 0.900 | 0.416 | 0.547 | -0.305 | -0.487 | -0.197 | -0.306 |
+| D5 | rising | 0.375 | 0.600 | 0.263 | 0.372 | -0.281 | -0.412 | -0.197 | -0.263 |
+| D5 | falling | 0.516 | 0.750 | 0.372 | 0.503 | -0.281 | -0.450 | -0.175 | -0.263 |
+| all | largest | 0.609 | 0.938 | 0.416 | 0.569 | -0.211 | -0.300 | -0.153 | -0.219 |
+| | period of the steps | 2.1 | 3.0 | 2.0 | 2.0 | | | | |
+| | resolution, ps | 23.4 | 37.5 | 21.9 | 21.9 | | | | |
 
 The top block's static bench is to change D at the largest setup time before the CLK edge on even codes and at the largest hold time after it on odd codes, from this table.
+
+Every bench steps at most 100 ps, which keeps CI within its time. Against the same benches at most 50 ps apart (CI at commit 55a53f0), the CLK-to-gate delays come 30 ps to 43 ps later, the skews move by 22 ps at most, and setup and hold by one resolution at most (setup at typ 23 ps higher, hold at fast 22 ps higher, the other corners unchanged). A design run of the code bench at slow with 10 ps steps put the gate crossings of the first 60 ns 57 ps earlier than 100 ps steps and 9.5 ps earlier than 50 ps steps.
 
 benches/logic_leak.sp holds PD high, sets every D pin and CLK to 0 V and then to DVDD, and reads the AVDD and DVDD currents at an operating point with the gates open. The share of the 1000 nA power-down budget is 200 nA for the hv logic and 100 nA for the eight DVDD inverters.
 
 ## 6. Checks of the figures
 
-The figures are compared with second measurements as in the table below.
+The figures are compared with second measurements as in the table below. The two checks of benches/logic_checks.py ran once at slow, outside CI, at commit fa23e47, into build/reports/dac6_logic_checks.json (16 bisection runs and 9 sweep runs).
 
 | Figure | Second measurement | Result |
 |---|---|---|
 | decoder function (tests/test_logic_block.py) | the table's gates evaluated as logic for all 64 codes | every code gives its ten cells |
-| CLK-to-gate delay at slow (benches/logic_checks.py) | the sum of the characterised delays along the path of the longest delay: receiver rising, dac6_buf rising into four loads, flip-flop clock-to-Q and driver into four loads, each with the edge that the path takes | {SUM} |
-| setup at slow (benches/logic_checks.py) | a sweep of the D edge of the search with the largest setup, nine offsets one resolution apart, the other searches at their least passing offsets | {SWEEP} |
+| CLK-to-gate delay at slow (benches/logic_checks.py) | the sum of the characterised delays along the path of the longest delay: receiver rising, dac6_buf rising into four loads, flip-flop clock-to-Q and driver into four loads, each with the edge that the path takes | DN3 falling on the step from 0 to 63: 0.725 + 0.302 + 0.947 (Q rising) + 1.689 = 3.662 ns against 4.137 ns, ratio 0.885, accepted within 0.85 to 1.15; the swapped driver edge gives 0.68 and a factor of 2 0.44 or 1.77, but the swapped flip-flop edge (Q falling, 0.854 ns) gives 0.86 and passes. The sum is short because the clock buffer drives ten CLK pins and the driver an 8-unit switch gate, heavier than four loads of their own kind |
+| setup at slow (benches/logic_checks.py) | a sweep of the D edge of the search with the largest setup, nine offsets one resolution apart, the other searches at their least passing offsets | setup_d3_fall: the sweep fails at 0.900 ns and passes from 0.9375 ns on, which is the bisection's figure, accepted within one resolution (37.5 ps); the other edge of D3 is 0.525 ns |
 | leakage at hot | a hand calculation from the cells' currents of doc/dac6_logic_cells.md, section 6: 10 drivers with PD high (24.9 nA), 10 flip-flops (19.5 nA), 8 receivers (34.2 nA AVDD, 87.8 nA to 89.2 nA DVDD), and 11 buffers, 9 inverters, 4 NAND and 4 NOR gates at the mean of their two input states (16.7 nA) | AVDD 95.3 nA against 108.2 nA (inputs low) and 102.9 nA (inputs high), 12% under; DVDD within 0.3 nA |
 | pattern check, delays and skew (tests/test_logic_codes_post.py) | made-up waveforms with known delays, one wrong gate, a gate at 0.899 and 0.901 of AVDD, and a gate left high in power-down | delays within 5 ps, every planted error counted once |
 | bisection (tests/test_logic_timing.py) | a made-up block whose searches pass above known thresholds | every threshold bracketed within one resolution, the worst taken in both orders |
 
-The leakage sum takes each cell at the inputs of its own characterisation, while in the block half of them sit at the other state, which explains the 12%.
+The leakage sum takes the gates at the mean of their two input states, not at the states they hold in the block, and the 12% between the two figures has not been traced further.
 
 ## 7. Misses
 
 The CLK-to-gate delay misses its budget of 1.5 ns at slow by 2.6 ns (stretch row logic_clk_to_gate, listed as kutsize:miss:clk_to_gate). The longest path is CLK to DN3 falling as C3 turns on: the receiver (0.73 ns), the clock buffer, the flip-flop (0.95 ns) and the driver's falling output, which waits for the other output to rise so that the two switches are never off together, into the gate of an 8-unit switch. Together with the 1.45 ns that the output pole needs, 4.1 ns leaves no room in the 5 ns settling row of the specification, so the top block is to measure the settling before the cells are changed. Faster cells (a driver whose falling output does not wait for the full rise of the other, a stronger clock-to-Q) or a new split of the settling time are needed.
 
-The skew among the twenty gates exceeds 0.3 ns at slow, typ and hot (stretch rows logic_skew_rise and logic_skew_fall, listed as kutsize:miss:gate_skew). One driver cell drives gates of 1 to 8 units, so the binary cells switch earlier than the unary ones, and DN comes one stage sooner than DP.
+The skew among the twenty gates exceeds 0.3 ns on both edges at slow and on the falling edge at typ and hot (stretch rows logic_skew_rise and logic_skew_fall, listed as kutsize:miss:gate_skew). One driver cell drives gates of 1 to 8 units, so the binary cells switch earlier than the unary ones, and DN comes one stage sooner than DP.
 
 The block has not run at the crossings of the specification. The function bench loads each gate pair with its switch cell and 10 fF of line, not with the lines that the top block will draw.
