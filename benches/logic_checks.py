@@ -83,21 +83,22 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     runs = logic_timing.plan()
     count = [0]
 
-    def run(offsets, period):
+    def run(offsets, period, parts):
         step = folder / f"step{count[0]:02d}"
         count[0] += 1
-        raws = logic_timing.simulate([step / "setup", step / "hold"],
-                                     [logic_timing.deck(header, netlist, edges, offsets, period) for edges in runs])
+        raws = logic_timing.simulate([step / ("setup", "hold")[part] for part in parts],
+                                     [logic_timing.deck(header, netlist, runs[part], offsets, period)
+                                      for part in parts])
         found = {}
-        for part, raw in enumerate(raws):
+        for part, raw in zip(parts, raws):
             found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
                 logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
         return found
 
     reference = {}
 
-    def remember(offsets, period):
-        found = run(offsets, period)
+    def remember(offsets, period, parts):
+        found = run(offsets, period, parts)
         if not reference:
             reference.update(found)
         return found

@@ -288,13 +288,14 @@ def step_period(reference):
 
 
 def search(run, runs):
-    """Brackets of every search after STEPS bisections. run(offsets, period) gives the
-    captures of one step. The first run, at HIGH_END with the longest period, must
-    pass and gives the settled delays, which set a shorter period for the steps and
-    a window that fits it. Every search must pass and fail at some step, so that its
-    bracket is a real one."""
-    reference = run({s: HIGH_END for s in SEARCHES}, PERIOD)
-    ends = passes(runs, reference, reference)
+    """Brackets of every search after STEPS bisections. run(offsets, period, parts)
+    gives the captures of the runs named by parts. The first step runs the setup
+    run alone at HIGH_END with the longest period; it must pass and gives the
+    settled delays, which set a shorter period for the steps and a window that
+    fits it. Every search must pass and fail at some step, so that its bracket is
+    a real one."""
+    reference = run({s: HIGH_END for s in SEARCHES}, PERIOD, (0,))
+    ends = passes((runs[0], []), reference, reference)
     if not all(ends.values()):
         failing = [s.name for s, ok in ends.items() if not ok]
         raise TimingError(f"the window's high end fails for {', '.join(failing)}")
@@ -306,7 +307,7 @@ def search(run, runs):
     failed, passed = set(), set()
     for _ in range(STEPS):
         middle = {s: (low[s] + high[s]) / 2 for s in SEARCHES}
-        verdicts = passes(runs, run(middle, period), reference)
+        verdicts = passes(runs, run(middle, period, (0, 1)), reference)
         for s, ok in verdicts.items():
             if ok:
                 high[s] = middle[s]
@@ -342,13 +343,14 @@ def main():
     runs = plan()
     count = [0]
 
-    def run(offsets, period):
+    def run(offsets, period, parts):
         step = Path(folder) / f"step{count[0]:02d}"
         count[0] += 1
-        raws = simulate([step / name for name in ("setup", "hold")],
-                        [deck(header, netlist, edges, offsets, period) for edges in runs])
+        raws = simulate([step / ("setup", "hold")[part] for part in parts],
+                        [deck(header, netlist, runs[part], offsets, period) for part in parts])
         found = {}
-        for part, (raw, edges) in enumerate(zip(raws, runs)):
+        for part, raw in zip(parts, raws):
+            edges = runs[part]
             found.update({(part, index, flop): value for (index, flop), value in
                           captures(read_run(raw, len(edges), period), edges, period).items()})
         return found

@@ -94,10 +94,12 @@ def fake_run(thresholds):
     """Captures of a block whose searches pass at offsets of at least their thresholds."""
     runs = timing.plan()
 
-    def run(offsets, period):
+    def run(offsets, period, parts):
         assert period in (timing.PERIOD, timing.SHORTEST)
+        assert parts == ((0,) if period == timing.PERIOD else (0, 1))
         found = {}
-        for part, edges in enumerate(runs):
+        for part in parts:
+            edges = runs[part]
             for index, edge in enumerate(edges):
                 for flop in range(10):
                     held = all(offsets[search] >= thresholds[search]
