@@ -83,22 +83,21 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     runs = logic_timing.plan()
     count = [0]
 
-    def run(offsets, period, parts):
+    def run(offsets, period):
         step = folder / f"step{count[0]:02d}"
         count[0] += 1
-        raws = logic_timing.simulate([step / ("setup", "hold")[part] for part in parts],
-                                     [logic_timing.deck(header, netlist, runs[part], offsets, period)
-                                      for part in parts])
+        raws = logic_timing.simulate([step / f"run{part}" for part in range(len(runs))],
+                                     [logic_timing.deck(header, netlist, edges, offsets, period) for edges in runs])
         found = {}
-        for part, raw in zip(parts, raws):
+        for part, raw in enumerate(raws):
             found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
                 logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
         return found
 
     reference = {}
 
-    def remember(offsets, period, parts):
-        found = run(offsets, period, parts)
+    def remember(offsets, period):
+        found = run(offsets, period)
         if not reference:
             reference.update(found)
         return found
@@ -108,17 +107,19 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     worst = max(setups, key=lambda s: high[s])
     resolution = high[worst] - low[worst]
 
-    # one setup run a swept offset, every other search at its least passing offset
+    # one step a swept offset, every other search at its least passing offset
     offsets = [high[worst] + (index - SWEEP // 2) * resolution for index in range(SWEEP)]
 
     def one(offset):
         trial = dict(high)
         trial[worst] = offset
         step = folder / f"sweep{offsets.index(offset):02d}"
-        raw = logic_timing.simulate([step], [logic_timing.deck(header, netlist, runs[0], trial, period)])[0]
-        part = logic_timing.captures(logic_timing.read_run(raw, len(runs[0]), period), runs[0], period)
-        found = {(0, index, flop): value for (index, flop), value in part.items()}
-        found.update({(1, index, flop): (True, None) for index in range(len(runs[1])) for flop in range(10)})
+        raws = logic_timing.simulate([step / f"run{part}" for part in range(len(runs))],
+                                     [logic_timing.deck(header, netlist, edges, trial, period) for edges in runs])
+        found = {}
+        for part, raw in enumerate(raws):
+            found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
+                logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
         return logic_timing.passes(runs, found, reference)[worst]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -104,17 +104,19 @@ def group(msb, background, rising):
 
 
 def plan():
-    """The setup run and the hold run of a step, each test edge after a preset edge
-    that loads its old code. A top bit moves over the other two top bits at 0 and
-    at 1, because the worst path of a search may run through either."""
-    runs = {"setup": [], "hold": []}
-    for kind, edges in runs.items():
+    """The two runs of a step, three groups each. A group tests one top bit over the
+    other two top bits at 0 or at 1, because the worst path of a search may run
+    through the decoder's NAND or NOR gates. Each setup edge follows a preset edge
+    that loads its old code, and a hold edge that moves the pins back follows it:
+    D has then stood at the hold edge's old code since the setup edge's move."""
+    groups = [(msb, background) for msb in MSB for background in (0, 1)]
+    runs = ([], [])
+    for index, (msb, background) in enumerate(groups):
+        edges = runs[index * len(runs) // len(groups)]
         for rising in (True, False):
-            for msb in MSB:
-                for background in (0, 1):
-                    old, new = group(msb, background, rising)
-                    edges += [Edge("preset", old, old, msb), Edge(kind, old, new, msb)]
-    return runs["setup"], runs["hold"]
+            old, new = group(msb, background, rising)
+            edges += [Edge("preset", old, old, msb), Edge("setup", old, new, msb), Edge("hold", new, old, msb)]
+    return runs
 
 
 def edge_times(count, period=PERIOD):
@@ -288,14 +290,13 @@ def step_period(reference):
 
 
 def search(run, runs):
-    """Brackets of every search after STEPS bisections. run(offsets, period, parts)
-    gives the captures of the runs named by parts. The first step runs the setup
-    run alone at HIGH_END with the longest period; it must pass and gives the
-    settled delays, which set a shorter period for the steps and a window that
-    fits it. Every search must pass and fail at some step, so that its bracket is
-    a real one."""
-    reference = run({s: HIGH_END for s in SEARCHES}, PERIOD, (0,))
-    ends = passes((runs[0], []), reference, reference)
+    """Brackets of every search after STEPS bisections. run(offsets, period) gives
+    the captures of one step. The first step runs at HIGH_END with the longest
+    period; it must pass and gives the settled delays, which set a shorter period
+    for the steps and a window that fits it. Every search must pass and fail at
+    some step, so that its bracket is a real one."""
+    reference = run({s: HIGH_END for s in SEARCHES}, PERIOD)
+    ends = passes(runs, reference, reference)
     if not all(ends.values()):
         failing = [s.name for s, ok in ends.items() if not ok]
         raise TimingError(f"the window's high end fails for {', '.join(failing)}")
@@ -307,7 +308,7 @@ def search(run, runs):
     failed, passed = set(), set()
     for _ in range(STEPS):
         middle = {s: (low[s] + high[s]) / 2 for s in SEARCHES}
-        verdicts = passes(runs, run(middle, period, (0, 1)), reference)
+        verdicts = passes(runs, run(middle, period), reference)
         for s, ok in verdicts.items():
             if ok:
                 high[s] = middle[s]
@@ -321,6 +322,13 @@ def search(run, runs):
     never = [s.name for s in SEARCHES if s not in passed]
     if never:
         raise TimingError(f"no step passes for {', '.join(never)}, whose time lies beyond the window")
+
+    # A hold edge's old code has stood since the setup edge's move, at least half a
+    # period plus SPARE; a setup time as long would make the hold edge fail on setup.
+    longest = max(high[s] for s in SEARCHES if s.kind == "setup")
+    if longest >= period / 2 + SPARE - 2 * (high[SEARCHES[0]] - low[SEARCHES[0]]):
+        raise TimingError(f"setup {longest * 1e9:.3f} ns comes too near the {period * 1e9:.1f} ns period "
+                          "for the hold edges that follow the setup edges")
     return low, high, period
 
 
@@ -343,14 +351,13 @@ def main():
     runs = plan()
     count = [0]
 
-    def run(offsets, period, parts):
+    def run(offsets, period):
         step = Path(folder) / f"step{count[0]:02d}"
         count[0] += 1
-        raws = simulate([step / ("setup", "hold")[part] for part in parts],
-                        [deck(header, netlist, runs[part], offsets, period) for part in parts])
+        raws = simulate([step / f"run{part}" for part in range(len(runs))],
+                        [deck(header, netlist, edges, offsets, period) for edges in runs])
         found = {}
-        for part, raw in zip(parts, raws):
-            edges = runs[part]
+        for part, (raw, edges) in enumerate(zip(raws, runs)):
             found.update({(part, index, flop): value for (index, flop), value in
                           captures(read_run(raw, len(edges), period), edges, period).items()})
         return found

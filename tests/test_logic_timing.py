@@ -32,24 +32,26 @@ def test_every_search_is_decided_by_some_edge():
 
 
 def test_each_top_bit_moves_over_both_backgrounds():
-    for edges in timing.plan():
-        for msb in timing.MSB:
-            others = [bit for bit in timing.MSB if bit != msb]
-            found = {tuple((edge.before >> bit) & 1 for bit in others)
-                     for edge in edges if edge.kind != "preset" and edge.msb == msb}
-            assert found == {(0, 0), (1, 1)}
-        assert [edge.kind for edge in edges[::2]] == ["preset"] * (len(edges) // 2)
+    runs = timing.plan()
+    for msb in timing.MSB:
+        others = [bit for bit in timing.MSB if bit != msb]
+        found = {tuple((edge.before >> bit) & 1 for bit in others)
+                 for edges in runs for edge in edges if edge.kind != "preset" and edge.msb == msb}
+        assert found == {(0, 0), (1, 1)}
+    for edges in runs:
+        assert len(edges) == 18
+        for preset, setup, hold in zip(edges[0::3], edges[1::3], edges[2::3]):
+            assert (preset.kind, setup.kind, hold.kind) == ("preset", "setup", "hold")
+            assert preset.before == setup.before and hold.before == setup.after and hold.after == setup.before
 
 
 def test_setup_moves_ahead_of_the_edge_and_hold_behind_it():
-    setup, hold = timing.plan()
+    edges, _ = timing.plan()
     offsets = {search: 0.4e-9 if search.kind == "setup" else 0.25e-9 for search in timing.SEARCHES}
-    times = timing.edge_times(len(setup))
-    _, changes = timing.waveforms(setup, offsets)
-    assert (times[1] - 0.4e-9, 1) in changes[0]
-    times = timing.edge_times(len(hold))
-    _, changes = timing.waveforms(hold, offsets)
-    assert (times[1] + 0.25e-9, 1) in changes[0] and (times[13] + 0.25e-9, 0) in changes[0]
+    times = timing.edge_times(len(edges))
+    _, changes = timing.waveforms(edges, offsets)
+    assert (times[1] - 0.4e-9, 1) in changes[0] and (times[2] + 0.25e-9, 0) in changes[0]
+    assert (times[4] - 0.4e-9, 0) in changes[0] and (times[5] + 0.25e-9, 1) in changes[0]
 
 
 def test_offsets_past_the_window_are_refused():
@@ -94,12 +96,10 @@ def fake_run(thresholds):
     """Captures of a block whose searches pass at offsets of at least their thresholds."""
     runs = timing.plan()
 
-    def run(offsets, period, parts):
+    def run(offsets, period):
         assert period in (timing.PERIOD, timing.SHORTEST)
-        assert parts == ((0,) if period == timing.PERIOD else (0, 1))
         found = {}
-        for part in parts:
-            edges = runs[part]
+        for part, edges in enumerate(runs):
             for index, edge in enumerate(edges):
                 for flop in range(10):
                     held = all(offsets[search] >= thresholds[search]

@@ -87,7 +87,7 @@ The figures below are those of CI at commit fa23e47 (`signoff run signoff/dac6.t
 
 benches/logic_codes.sp, typed out by benches/logic_codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic_codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
 
-benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in a setup run and a hold run of its own. Every test edge follows a preset edge that loads the old code, and at the test edge the three bottom bits and one top bit move together. The top bit moves over the other two top bits at 0 and again at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder. A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs the setup run alone, with every D edge 1.2 ns ahead of the CLK edge and a CLK period of 3 ns. It must pass, and it gives each flip-flop's settled delay from the CLK pin. The six bisection steps that follow run with a period of the longest settled delay times 1.1, plus 0.3 ns, rounded up to 0.1 ns and kept between 2 ns and 3 ns, over a window that ends 0.3 ns inside half that period (1.2 ns at most). Each figure is the least passing offset, to one sixty-fourth of the window (37.5 ps with the 3 ns period of slow), and every search must have passed and failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
+benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in two runs side by side of three groups each. A group moves one top bit, with the three bottom bits, over the other two top bits at 0 or at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder. For each direction of the move a group has three edges: a preset edge that loads the old code, a setup edge ahead of which the pins move to the new code, and a hold edge behind which they move back. D has then stood at the hold edge's old code for at least half a period plus 0.3 ns, and the bench fails if a setup time comes within two resolutions of that. A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs with every D edge 1.2 ns from the CLK edge and a CLK period of 3 ns. It must pass, and it gives each flip-flop's settled delay from the CLK pin. The six bisection steps that follow run with a period of the longest settled delay times 1.1, plus 0.3 ns, rounded up to 0.1 ns and kept between 2 ns and 3 ns, over a window that ends 0.3 ns inside half that period (1.2 ns at most). Each figure is the least passing offset, to one sixty-fourth of the window (37.5 ps with the 3 ns period of slow), and every search must have passed and failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
 
 | Pin | Edge | Setup typ | Setup slow | Setup fast | Setup hot | Hold typ | Hold slow | Hold fast | Hold hot |
 |---|---|---|---|---|---|---|---|---|---|
