@@ -70,7 +70,7 @@ The inputs leave at x = 11.31 (D0), 46.78 (D1), 82.25 (D2), 117.72 (CLK), 153.19
 
 signoff judges every row of the table below at the four corners of the specification on the extracted block (`signoff run signoff/dac6.toml`). The rows are the project's own.
 
-The figures below are those of CI at commit fa23e47 (`signoff run signoff/dac6.toml` in .ci/run on a clean clone), on the extracted block. The delays and skews are in ns, the currents in nA.
+The figures below are those of CI at commit ecf3f3a (`signoff run signoff/dac6.toml` in .ci/run on a clean clone), on the extracted block. The delays and skews are in ns, the currents in nA.
 
 | Row | Limit | typ | slow | fast | hot |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The figures below are those of CI at commit fa23e47 (`signoff run signoff/dac6.t
 | logic_skew_rise (stretch) | at most 0.3 ns | 0.296 | 0.477 | 0.224 | 0.294 |
 | logic_skew_fall (stretch) | at most 0.3 ns | 0.363 | 0.597 | 0.277 | 0.365 |
 | logic_setup | at most 2 ns | 0.609 | 0.938 | 0.416 | 0.569 |
-| logic_hold | at most 0 ns | -0.211 | -0.300 | -0.153 | -0.219 |
+| logic_hold | at most 0 ns | -0.141 | -0.188 | -0.109 | -0.131 |
 | logic_leak_avdd, inputs low / high | at most 200 nA | 8.08 / 7.92 | 17.73 / 15.81 | 9.00 / 8.76 | 108.23 / 102.91 |
 | logic_leak_dvdd, inputs low / high | at most 100 nA | 2.69 / 0.25 | 4.10 / 13.92 | 6.63 / 0.03 | 88.12 / 89.18 |
 
@@ -91,31 +91,31 @@ benches/logic_timing.py finds setup and hold at each D pin, for a rising and a f
 
 | Pin | Edge | Setup typ | Setup slow | Setup fast | Setup hot | Hold typ | Hold slow | Hold fast | Hold hot |
 |---|---|---|---|---|---|---|---|---|---|
-| D0 | rising | 0.281 | 0.412 | 0.219 | 0.284 | -0.211 | -0.300 | -0.175 | -0.219 |
+| D0 | rising | 0.281 | 0.412 | 0.219 | 0.284 | -0.141 | -0.188 | -0.109 | -0.131 |
 | D0 | falling | 0.375 | 0.600 | 0.241 | 0.350 | -0.305 | -0.487 | -0.197 | -0.306 |
-| D1 | rising | 0.281 | 0.450 | 0.219 | 0.284 | -0.211 | -0.338 | -0.175 | -0.219 |
-| D1 | falling | 0.375 | 0.600 | 0.241 | 0.350 | -0.305 | -0.487 | -0.197 | -0.306 |
-| D2 | rising | 0.305 | 0.450 | 0.241 | 0.306 | -0.258 | -0.375 | -0.197 | -0.263 |
-| D2 | falling | 0.375 | 0.600 | 0.263 | 0.372 | -0.328 | -0.562 | -0.219 | -0.306 |
-| D3 | rising | 0.328 | 0.525 | 0.241 | 0.350 | -0.234 | -0.412 | -0.153 | -0.241 |
-| D3 | falling | 0.609 | 0.938 | 0.416 | 0.569 | -0.281 | -0.487 | -0.197 | -0.284 |
-| D4 | rising | 0.445 | 0.713 | 0.328 | 0.438 | -0.258 | -0.375 | -0.175 | -0.263 |
-| D4 | falling | 0.586 | 0.900 | 0.416 | 0.547 | -0.305 | -0.487 | -0.197 | -0.306 |
-| D5 | rising | 0.375 | 0.600 | 0.263 | 0.372 | -0.281 | -0.412 | -0.197 | -0.263 |
-| D5 | falling | 0.516 | 0.750 | 0.372 | 0.503 | -0.281 | -0.450 | -0.175 | -0.263 |
-| all | largest | 0.609 | 0.938 | 0.416 | 0.569 | -0.211 | -0.300 | -0.153 | -0.219 |
+| D1 | rising | 0.281 | 0.450 | 0.219 | 0.284 | -0.141 | -0.188 | -0.109 | -0.131 |
+| D1 | falling | 0.375 | 0.600 | 0.241 | 0.350 | -0.281 | -0.487 | -0.197 | -0.306 |
+| D2 | rising | 0.305 | 0.450 | 0.241 | 0.306 | -0.164 | -0.188 | -0.131 | -0.241 |
+| D2 | falling | 0.375 | 0.600 | 0.263 | 0.372 | -0.352 | -0.487 | -0.219 | -0.328 |
+| D3 | rising | 0.328 | 0.525 | 0.241 | 0.350 | -0.164 | -0.263 | -0.175 | -0.153 |
+| D3 | falling | 0.609 | 0.938 | 0.416 | 0.569 | -0.258 | -0.412 | -0.175 | -0.241 |
+| D4 | rising | 0.445 | 0.713 | 0.328 | 0.438 | -0.234 | -0.338 | -0.175 | -0.153 |
+| D4 | falling | 0.586 | 0.900 | 0.394 | 0.547 | -0.305 | -0.487 | -0.197 | -0.284 |
+| D5 | rising | 0.375 | 0.600 | 0.263 | 0.372 | -0.234 | -0.450 | -0.175 | -0.241 |
+| D5 | falling | 0.516 | 0.750 | 0.372 | 0.503 | -0.258 | -0.412 | -0.175 | -0.284 |
+| all | largest | 0.609 | 0.938 | 0.416 | 0.569 | -0.141 | -0.188 | -0.109 | -0.131 |
 | | period of the steps | 2.1 | 3.0 | 2.0 | 2.0 | | | | |
 | | resolution, ps | 23.4 | 37.5 | 21.9 | 21.9 | | | | |
 
-The top block's static bench is to change D at the largest setup time before the CLK edge on even codes and at the largest hold time after it on odd codes, from this table.
+The top block's static bench is to change D at the largest setup time before the CLK edge on even codes and at the largest hold time after it on odd codes, from this table. The hold found depends on what the flip-flops did before: an earlier form of the bench, which put each hold edge after a preset edge (CI at commit d87b698), found every corner's largest hold 0.04 ns to 0.11 ns more negative (-0.211, -0.300, -0.153 and -0.219 ns), so the figures above, with each hold edge right after a setup edge, are the ones to use.
 
-Every bench steps at most 100 ps, which keeps CI within its time. Against the same benches at most 50 ps apart (CI at commit 55a53f0), the CLK-to-gate delays come 30 ps to 43 ps later, the skews move by 22 ps at most, and setup and hold by one resolution at most (setup at typ 23 ps higher, hold at fast 22 ps higher, the other corners unchanged). A design run of the code bench at slow with 10 ps steps put the gate crossings of the first 60 ns 57 ps earlier than 100 ps steps and 9.5 ps earlier than 50 ps steps.
+Every bench steps at most 100 ps, which keeps CI within its time. Against the same benches at most 50 ps apart (CI at commit 55a53f0, with the earlier form of the setup and hold bench), the CLK-to-gate delays come 30 ps to 43 ps later, the skews move by 22 ps at most, and setup and hold by one resolution at most (setup at typ 23 ps higher, hold at fast 22 ps higher, the other corners unchanged). A design run of the code bench at slow with 10 ps steps put the gate crossings of the first 60 ns 57 ps earlier than 100 ps steps and 9.5 ps earlier than 50 ps steps.
 
 benches/logic_leak.sp holds PD high, sets every D pin and CLK to 0 V and then to DVDD, and reads the AVDD and DVDD currents at an operating point with the gates open. The share of the 1000 nA power-down budget is 200 nA for the hv logic and 100 nA for the eight DVDD inverters.
 
 ## 6. Checks of the figures
 
-The figures are compared with second measurements as in the table below. The two checks of benches/logic_checks.py ran once at slow, outside CI, at commit fa23e47, into build/reports/dac6_logic_checks.json (16 bisection runs and 9 sweep runs).
+The figures are compared with second measurements as in the table below. The two checks of benches/logic_checks.py ran at slow, outside CI, at commit fa23e47 and again at ecf3f3a with the same results, into build/reports/dac6_logic_checks.json (7 steps of two runs and 9 sweep points).
 
 | Figure | Second measurement | Result |
 |---|---|---|
