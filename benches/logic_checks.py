@@ -84,25 +84,10 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     count = [0]
 
     def run(offsets, period):
-        step = folder / f"step{count[0]:02d}"
         count[0] += 1
-        raws = logic_timing.simulate([step / f"run{part}" for part in range(len(runs))],
-                                     [logic_timing.deck(header, netlist, edges, offsets, period) for edges in runs])
-        found = {}
-        for part, raw in enumerate(raws):
-            found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
-                logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
-        return found
+        return logic_timing.run_step(folder / f"step{count[0] - 1:02d}", header, netlist, runs, offsets, period)
 
-    reference = {}
-
-    def remember(offsets, period):
-        found = run(offsets, period)
-        if not reference:
-            reference.update(found)
-        return found
-
-    low, high, period = logic_timing.search(remember, runs)
+    low, high, period, reference = logic_timing.search(run, runs)
     setups = [s for s in logic_timing.SEARCHES if s.kind == "setup"]
     worst = max(setups, key=lambda s: high[s])
     resolution = high[worst] - low[worst]
@@ -114,12 +99,7 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
         trial = dict(high)
         trial[worst] = offset
         step = folder / f"sweep{offsets.index(offset):02d}"
-        raws = logic_timing.simulate([step / f"run{part}" for part in range(len(runs))],
-                                     [logic_timing.deck(header, netlist, edges, trial, period) for edges in runs])
-        found = {}
-        for part, raw in enumerate(raws):
-            found.update({(part, index, flop): value for (index, flop), value in logic_timing.captures(
-                logic_timing.read_run(raw, len(runs[part]), period), runs[part], period).items()})
+        found = logic_timing.run_step(step, header, netlist, runs, trial, period)
         return logic_timing.passes(runs, found, reference)[worst]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

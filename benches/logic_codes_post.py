@@ -82,11 +82,11 @@ def shows(found, code):
     return wrong
 
 
-def check_codes(vectors, edges, avdd):
+def check_codes(vectors, avdd):
     """Wrong codes, each checked at the end of its period, as (index, code, wrong gates)."""
     wrong = []
-    for index, (edge, code) in enumerate(zip(edges, schedule.CODES)):
-        end = schedule.clock_edges()[index] + schedule.PERIOD - LATE
+    for index, (edge, code) in enumerate(zip(schedule.clock_edges(), schedule.CODES)):
+        end = edge + schedule.PERIOD - LATE
         gates = shows(levels(vectors, end, avdd), code)
         if gates:
             wrong.append((index, code, gates))
@@ -144,7 +144,7 @@ def skews(found):
 def figures(vectors):
     avdd = supply(vectors, "avdd")
     edges = clock_edges(vectors)
-    wrong = check_codes(vectors, edges, avdd)
+    wrong = check_codes(vectors, avdd)
     power_down = check_power_down(vectors, avdd)
     found, missed = delays(vectors, edges, avdd)
     if not found:

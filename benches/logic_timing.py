@@ -21,6 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import rawfile  # noqa: E402
+from logic_codes import thermometer  # noqa: E402
 
 PERIOD    = 3e-9         # CLK period of the run at the window's high end
 SHORTEST  = 2e-9         # least CLK period of the bisection steps
@@ -48,11 +49,6 @@ class TimingError(Exception):
 # ============================================================================
 # Plan of a run
 # ============================================================================
-
-def thermometer(code):
-    top = code >> 3
-    return [(code >> bit) & 1 for bit in range(3)] + [int(top >= level) for level in range(1, 8)]
-
 
 @dataclass(frozen=True)
 class Search:
@@ -280,6 +276,17 @@ def simulate(folders, texts):
     return [folder / RAW for folder in folders]
 
 
+def run_step(step, header, netlist, runs, offsets, period):
+    """One step: the runs side by side in step/run0, step/run1, and their captures keyed (run, edge, flop)."""
+    raws = simulate([step / f"run{part}" for part in range(len(runs))],
+                    [deck(header, netlist, edges, offsets, period) for edges in runs])
+    found = {}
+    for part, (raw, edges) in enumerate(zip(raws, runs)):
+        found.update({(part, index, flop): value for (index, flop), value in
+                      captures(read_run(raw, len(edges), period), edges, period).items()})
+    return found
+
+
 def step_period(reference):
     """The bisection's CLK period: the longest settled delay pushed out, plus SPARE, on a 0.1 ns grid."""
     delays = [delay for _, delay in reference.values() if delay is not None]
@@ -290,8 +297,8 @@ def step_period(reference):
 
 
 def search(run, runs):
-    """Brackets of every search after STEPS bisections. run(offsets, period) gives
-    the captures of one step. The first step runs at HIGH_END with the longest
+    """Brackets of every search after STEPS bisections, the steps' period and the
+    settled captures. run(offsets, period) gives the captures of one step. The first step runs at HIGH_END with the longest
     period; it must pass and gives the settled delays, which set a shorter period
     for the steps and a window that fits it. Every search must pass and fail at
     some step, so that its bracket is a real one."""
@@ -329,7 +336,7 @@ def search(run, runs):
     if longest >= period / 2 + SPARE - 2 * (high[SEARCHES[0]] - low[SEARCHES[0]]):
         raise TimingError(f"setup {longest * 1e9:.3f} ns comes too near the {period * 1e9:.1f} ns period "
                           "for the hold edges that follow the setup edges")
-    return low, high, period
+    return low, high, period, reference
 
 
 def figures(low, high, period):
@@ -352,17 +359,10 @@ def main():
     count = [0]
 
     def run(offsets, period):
-        step = Path(folder) / f"step{count[0]:02d}"
         count[0] += 1
-        raws = simulate([step / f"run{part}" for part in range(len(runs))],
-                        [deck(header, netlist, edges, offsets, period) for edges in runs])
-        found = {}
-        for part, (raw, edges) in enumerate(zip(raws, runs)):
-            found.update({(part, index, flop): value for (index, flop), value in
-                          captures(read_run(raw, len(edges), period), edges, period).items()})
-        return found
+        return run_step(Path(folder) / f"step{count[0] - 1:02d}", header, netlist, runs, offsets, period)
 
-    low, high, period = search(run, runs)
+    low, high, period, _ = search(run, runs)
     for name, value in figures(low, high, period).items():
         print(f"{name} = {value:.6g}")
     print(f"runs = {count[0]}")

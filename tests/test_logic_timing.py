@@ -116,7 +116,7 @@ def test_the_search_brackets_each_threshold_and_takes_the_worst(first, second):
     thresholds[timing.Search("hold", "fall", 4)] = second
     thresholds[timing.Search("setup", "rise", 5)] = 0.61e-9
     run, runs = fake_run(thresholds)
-    low, high, period = timing.search(run, runs)
+    low, high, period, _ = timing.search(run, runs)
     assert period == timing.SHORTEST
     resolution = (period - 2 * timing.SPARE) / 2 ** timing.STEPS
     for search, threshold in thresholds.items():
