@@ -60,7 +60,7 @@ schematics: layout
 # delays and leakage of the extracted logic cells at the four corners, into
 # build/reports/dac6_cells.json; one ngspice thread a run, nproc runs at a time
 characterise: layout
-	$(PYTHON) benches/logic_char.py
+	$(PYTHON) -m benches.logic.char
 
 # ============================================================================
 # Tests and sign-off

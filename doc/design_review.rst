@@ -7,7 +7,7 @@ dac6 design review
 ==================
 
 This table follows every fault found in the plan of dac6 to its fix in the
-architecture and to the test or run that must show the fix. A finding stays
+design and to the test or run that must show the fix. A finding stays
 open until that test exists.
 
 
@@ -15,8 +15,8 @@ open until that test exists.
 ================================
 
 The design review of the plan reported eight findings, each shown with a
-failing case. They are listed in the table below with the fix that the
-architecture now carries.
+failing case. They are listed in the table below with the fix of each and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ fix that dac6_bias carries and the run or test of the bias that covers it.
        VCAS. Their collector sits one cascode VGS below CR2, at a VCE of
        0.66 V to 0.88 V during the pulse.
      - The bias bench's vce_wake_v and vce_replica_wake_v at every corner,
-       and the crossings run of benches/bias_crossings.py; the rows
+       and the crossings run of benches/bias/crossings.py; the rows
        bias_vce_static and bias_vce_wake count the replica.
      - closed on the bias bench
    * - 16

@@ -13,7 +13,7 @@ from kutsize.fit import fitfile
 from kutsize.fit import command as fit_command
 from kutsize.fit.benches import INSTANCES
 from kutsize.kit import KitError
-from kutsize.options import Parser, number
+from kutsize.options import Parser, number, whole
 from kutsize.place import command as place_command
 from kutsize.place.core import CoreError
 from kutsize.place.irdrop import DropError
@@ -36,16 +36,16 @@ def parser():
                      help="device to fit, as in npn13G2, repeatable; name at least one --device or --res")
     fit.add_argument("--res", action="append",
                      help="resistor to fit, as in rppd; repeatable")
-    fit.add_argument("--runs", type=int,
+    fit.add_argument("--runs", type=whole,
                      help=f"Monte Carlo seeds per geometry, 1 or more, {INSTANCES} instances each; "
                           "required for a fit")
-    fit.add_argument("--seed", type=int,
+    fit.add_argument("--seed", type=whole,
                      help="first Monte Carlo seed, 1 or more; required for a fit")
     fit.add_argument("--out", default=str(fitfile.DEFAULT),
                      help="fit file written; its other devices are kept (default %(default)s)")
     fit.add_argument("--work", default=str(fit_command.WORK),
                      help="folder of the ngspice runs (default %(default)s)")
-    fit.add_argument("--jobs", type=int,
+    fit.add_argument("--jobs", type=whole,
                      help="ngspice runs at once, 1 or more; one per available CPU when left out")
     fit.add_argument("--show", metavar="DEVICE",
                      help="print the fitted sigma of DEVICE from --fit instead of fitting")
@@ -55,9 +55,9 @@ def parser():
                      help="width for --show of rppd or a MOS, um; required there")
     fit.add_argument("--l", type=number,
                      help="length for --show of rppd or a MOS, um; required there")
-    fit.add_argument("--nx", type=int, default=1,
+    fit.add_argument("--nx", type=whole, default=1,
                      help="emitter Nx for --show of npn13G2, 1 or more (default %(default)s)")
-    fit.add_argument("--count", type=int, default=1,
+    fit.add_argument("--count", type=whole, default=1,
                      help="separate instances in the group for --show, 1 or more (default %(default)s)")
 
     cell = commands.add_parser("cell", help="unit sizing, predictions and agreement proof",

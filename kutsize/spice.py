@@ -13,7 +13,7 @@ from kutsize import cores
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such|unknown (model|subckt)|"
                    r"unable to find definition|"
-                   r"singular matrix|timestep too small|measure .* failed|"
+                   r"singular matrix|timestep too small|simulation\(s\) aborted|measure .* failed|"
                    r"failed to|not found|is not valid",
                    re.I)
 

@@ -4,6 +4,7 @@
 
 import fcntl
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -117,6 +118,28 @@ def passes_or_listed(case, passed, detail=""):
     listed = case in listed_misses()
     assert not (passed and listed), f"{case} passes now; drop kutsize:miss:{case} from signoff/pending"
     assert passed or listed, f"{case} fails and is not listed as kutsize:miss:{case}: {detail}"
+
+
+# ============================================================================
+# Stand-in simulator
+# ============================================================================
+
+ABORTED_RUN = ('echo "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1.25e-22"\n'
+               'echo "tran simulation(s) aborted"\n')
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Puts a bash script named ngspice ahead of the real one on PATH; REAL in it names the real one."""
+    def install(script):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        path = folder / "ngspice"
+        path.write_text("#!/usr/bin/env bash\n" + script.replace("REAL", shutil.which("ngspice")))
+        path.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+        return path
+    return install
 
 
 @pytest.fixture(scope="session")

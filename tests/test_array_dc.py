@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_array_dc.py      array_post.py arithmetic against hand calculation
+# test_array_dc.py      array post script against hand calculation
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,7 +11,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-POST = ROOT / "benches" / "array_post.py"
 RUNS = ROOT / "build" / "tests" / "array_dc"
 
 UNIT = 20e-6
@@ -44,7 +43,7 @@ def post(case, text):
     (folder / "run.log").unlink(missing_ok=True)
     if text is not None:
         (folder / "run.log").write_text(text)
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "benches.array.post"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 

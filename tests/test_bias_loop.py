@@ -4,22 +4,18 @@
 
 import math
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-from kutsize import spice
+from kutsize import bench, spice
 from kutsize.cell.relation import thermal_voltage
 from kutsize.kit import CORNERS
 from kutsize.layout import bias
 from kutsize.runner import Job, run_all
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import crossings  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "bias.sp"
+DECK = ROOT / "benches" / "bias" / "bench.sp"
 CELLS = ROOT / "cells"
 RUNS = ROOT / "build" / "tests" / "bias_loop"
 CORE_CELLS = ("dac6_unit", "dac6_dummy", "dac6_array", "dac6_switch_1", "dac6_switch_2", "dac6_switch_4",
@@ -41,7 +37,7 @@ def cells_text():
 
 def bench_deck(kit, corner):
     """benches/bias.sp with the header that signoff writes, as the crossings script builds it."""
-    return crossings.deck(kit, corner, DECK.read_text())
+    return bench.deck(kit, corner, DECK.read_text())
 
 
 def segment_count():
@@ -89,7 +85,7 @@ def pulse_deck(kit, corner):
 def runs(kit):
     corner = CORNERS["typ"]
     deck = bench_deck(kit, corner)
-    # the deck asks bias_post.py for its probes from run.sp and cells.spice
+    # the deck asks the post script for its probes from run.sp and cells.spice
     jobs = [Job(("bench",), deck, RUNS / "bench", {"cells.spice": cells_text(), "run.sp": deck},
                 expect=("crossover_hz", "c_cref_f", "follower_gain", "phase_margin_deg")),
             Job(("pulse",), pulse_deck(kit, corner), RUNS / "pulse",

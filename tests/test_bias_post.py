@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bias_post.py     bias_post.py figures against hand calculation
+# test_bias_post.py     bias post script figures against hand calculation
 # ----------------------------------------------------------------------------
 
 import json
@@ -12,12 +12,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tests"))
-import rawfiles  # noqa: E402
+import rawfiles
 
-POST = ROOT / "benches" / "bias_post.py"
-DECK = ROOT / "benches" / "bias.sp"
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "bias" / "post.py"
+DECK = ROOT / "benches" / "bias" / "bench.sp"
 RUNS = ROOT / "build" / "tests" / "bias_post"
 FILES = ("run.log", "run.sp", "cells.spice", "wake.raw")
 
@@ -254,7 +253,7 @@ def figures(result):
 def refused(result, words):
     assert result.returncode != 0, result.stdout
     assert "wake_ns =" not in result.stdout, result.stdout
-    assert "bias_post: " in result.stderr and words in result.stderr, result.stderr
+    assert "bias post: " in result.stderr and words in result.stderr, result.stderr
 
 
 # ============================================================================

@@ -2,12 +2,14 @@
 # test_cell.py          kutsize cell: sizing, report and agreement proof
 # ----------------------------------------------------------------------------
 
+import argparse
 import json
 from pathlib import Path
 
 import pytest
 
 from kutsize.__main__ import main
+from kutsize.cell import command as cell_command
 from kutsize.cell import proof, relation, sizing
 from kutsize.fit import fitfile
 from kutsize.kit import CORNERS, CROSSINGS, Kit
@@ -169,6 +171,92 @@ def test_fit_file_without_a_device_stops_cell(cell, tmp_path):
     fit.write_text(json.dumps(content))
     code, out, err = cell(*GOAL, fit=fit)
     assert code == 2 and "lacks sg13_hv_nmos" in err
+
+
+# ============================================================================
+# LSB within reach of an rppd chain
+# ============================================================================
+
+def reach():
+    content = fitfile.load(FIT)
+    return sizing.current_range(sizing.fitted_line(content), sizing.alpha_nominal(content))
+
+
+def with_lsb(text):
+    args = list(GOAL)
+    args[args.index("--lsb") + 1] = text
+    return args
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1e9",   "--lsb 1e9 is above 2.754 mA, the largest LSB for which an rppd chain gives I R = 0.4 V"),
+    ("2.76m", "--lsb 2.76m is above 2.754 mA, the largest LSB"),
+    ("1p",    "--lsb 1p is below 687.6 nA, the least LSB for which an rppd chain gives I R = 0.4 V"),
+    ("686n",  "--lsb 686n is below 687.6 nA, the least LSB"),
+])
+def test_lsb_out_of_reach_is_refused_before_ngspice(cell, tmp_path, text, message):
+    code, out, err = cell(*with_lsb(text))
+    assert code == 2 and message in err
+    assert "so it must lie between 687.6 nA and 2.754 mA" in err
+    assert not (tmp_path / "work").exists()
+
+
+def test_lsb_just_inside_the_largest_passes_the_reach_check(cell, tmp_path):
+    # One segment of 0.01 um is too small to meet the sigma, so sizing stops after the rppd line.
+    code, out, err = cell(*with_lsb("2.75m"))
+    assert "the largest LSB" not in err
+    assert code == 2 and "no even emitter count" in err
+    assert (tmp_path / "work" / "rppd_line").is_dir()
+
+
+@pytest.mark.parametrize("end, factor, refusal", [
+    (1, 0.999, None), (1, 1.001, "the largest LSB"),
+    (0, 1.001, None), (0, 0.999, "the least LSB"),
+])
+def test_reach_check_just_past_each_limit(end, factor, refusal):
+    content = fitfile.load(FIT)
+    lsb = factor * reach()[end]
+    args = argparse.Namespace(lsb=f"{lsb:g}", emitters=None)
+    if refusal is None:
+        cell_command.check_reach(content, lsb, args)
+    else:
+        with pytest.raises(cell_command.UsageError, match=refusal):
+            cell_command.check_reach(content, lsb, args)
+
+
+def chains(line, current, alpha):
+    return [sizing.choose_resistor(*line, current / alpha, count) for count in sizing.counts()]
+
+
+def test_reach_matches_the_sizing_on_the_kit(tmp_path):
+    content = fitfile.load(FIT)
+    alpha = sizing.alpha_nominal(content)
+    line = sizing.resistor_line(Kit("ihp-sg13g2"), tmp_path / "work")
+    least, largest = sizing.current_range(line, alpha)
+    assert least == pytest.approx(reach()[0], rel=1e-3)
+    assert largest == pytest.approx(reach()[1], rel=1e-3)
+
+    for current in (1.001 * least, 0.999 * largest):
+        assert len(chains(line, current, alpha)) == len(sizing.counts())
+    for current in (0.999 * least, 1.001 * largest):
+        with pytest.raises(sizing.SizingError, match="no chain of 1 to 99 rppd segments"):
+            chains(line, current, alpha)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda geometry: geometry["R"].pop("nominal"),
+    lambda geometry: geometry["R"].update(nominal="garbled"),
+    lambda geometry: geometry["R"].update(nominal=-1.0),
+])
+def test_fit_file_without_the_rppd_line_stops_cell(cell, tmp_path, damage):
+    content = json.loads(FIT.read_text())
+    damage(next(geometry for geometry in content["devices"]["rppd"]["geometries"]
+                if geometry["name"] == "w0.5_l20"))
+    fit = tmp_path / "fit.json"
+    fit.write_text(json.dumps(content))
+    code, out, err = cell(*GOAL, fit=fit)
+    assert code == 2 and "no usable nominal rppd R at w = 0.5 um and l = 5 and 20 um" in err
+    assert not (tmp_path / "work").exists()
 
 
 # ============================================================================

@@ -3,21 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from kutsize import spice
+from benches.logic import char as logic_char
+from kutsize import bench, spice
 from kutsize.kit import CORNERS
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import crossings  # noqa: E402
-import logic_char  # noqa: E402
-
 ROOT  = Path(__file__).resolve().parents[1]
-DECK  = ROOT / "benches" / "logic" / "dff.sp"
+DECK  = ROOT / "benches" / "logic" / "cells" / "dff.sp"
 TEXT  = DECK.read_text()
 RUNS  = ROOT / "build" / "tests" / "dff_search"
 LOG   = (ROOT / "tests" / "cases" / "dff_typ_run.txt").read_text()
@@ -148,7 +144,7 @@ def narrow_deck(resolution):
 
 def simulate(kit, cells, text, name):
     folder = RUNS / name
-    spice.run(crossings.deck(kit, CORNERS["typ"], text), folder, kit, files={"cells.spice": cells})
+    spice.run(bench.deck(kit, CORNERS["typ"], text), folder, kit, files={"cells.spice": cells})
     return (folder / "ngspice.out").read_text()
 
 

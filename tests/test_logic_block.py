@@ -2,16 +2,14 @@
 # test_logic_block.py   dac6_logic structure table, schematic and decoder
 # ----------------------------------------------------------------------------
 
-import sys
 from pathlib import Path
 
 import pytest
 
+from benches.logic import codes as logic_codes
 from kutsize.place import logic_block
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import logic_codes  # noqa: E402
 
 
 def evaluate(found, inputs):

@@ -10,10 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from benches.logic import char as logic_char
+from conftest import ABORTED_RUN
 from kutsize.kit import CORNERS
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import logic_char  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -52,7 +51,7 @@ def test_each_deck_prints_exactly_its_listed_figures(deck):
 
 def test_the_flip_flop_deck_is_listed_at_its_own_path():
     deck = next(deck for deck in logic_char.DECKS if deck.name == "dff")
-    assert deck.path == ROOT / "benches" / "logic" / "dff.sp"
+    assert deck.path == ROOT / "benches" / "logic" / "cells" / "dff.sp"
     for name in ("clk_q_rise_ns", "clk_q_fall_ns", "setup_ns", "hold_ns"):
         assert name in deck.names()
 
@@ -76,7 +75,7 @@ def test_make_characterise_runs_the_script(tmp_path):
     printed = subprocess.run(["make", "-n", "--no-print-directory", "characterise", f"BUILD={tmp_path}",
                               f"PYTHON={sys.executable}"],
                              cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
-    assert printed[-1] == f"{sys.executable} benches/logic_char.py"
+    assert printed[-1] == f"{sys.executable} -m benches.logic.char"
 
 
 def test_zero_jobs_is_refused():
@@ -223,7 +222,12 @@ def test_a_figure_the_deck_does_not_print_fails_the_run(tmp_path):
     assert "supply_v printed 0 times" in report["runs"]["twice"]["typ"]["message"]
 
 
-def test_a_run_past_its_time_out_fails(tmp_path, extracted):
-    code, report = characterise(tmp_path, [INV], extracted["dac6_inv"], timeout=0.05)
-    assert code == 1
-    assert "ngspice ran past 0.05 s" in report["runs"]["inv"]["typ"]["message"]
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_run_that_ngspice_aborts_fails(tmp_path, stand_in, code):
+    stand_in(ABORTED_RUN + "".join(f'echo "{name} = 0.1"\n' for name in INV.names()) + f"exit {code}\n")
+    result, report = characterise(tmp_path, [INV])
+    assert result == 1 and report["status"] == "failed"
+    message = report["runs"]["inv"]["typ"]["message"]
+    assert "ngspice aborted the run at 'doAnalyses: TRAN:  Timestep too small" in message
+    assert str(RUNS / tmp_path.name / "inv" / "typ" / "run.log") in message
+    assert "dac6_inv" not in report["cells"] or not report["cells"]["dac6_inv"]["worst"]

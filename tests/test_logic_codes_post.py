@@ -10,14 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-POST = ROOT / "benches" / "logic_codes_post.py"
+import rawfiles
+from benches.logic import codes as schedule
+from benches.logic import codes_post as post
 
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import logic_codes as schedule  # noqa: E402
-import logic_codes_post as post  # noqa: E402
-import rawfiles  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 AVDD  = 3.0
 DVDD  = 1.2
@@ -140,7 +137,7 @@ def test_the_delays_agree_with_the_waveform_by_hand():
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True,
+    return subprocess.run([sys.executable, "-m", "benches.logic.codes_post"], cwd=ROOT, env=environment, capture_output=True,
                           text=True)
 
 

@@ -3,17 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
+from benches.logic import char as logic_char
 from kutsize import spice
+from kutsize.bench import header as corner_header
 from kutsize.kit import CORNERS
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import crossings  # noqa: E402
-import logic_char  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "tests" / "logic_hand"
@@ -49,7 +46,7 @@ def device(netlist, model):
 
 def header(kit, corner):
     # the header that the script puts ahead of a deck, without its cells
-    return [line for line in crossings.header(kit, corner) if line != ".include cells.spice"]
+    return [line for line in corner_header(kit, corner) if line != ".include cells.spice"]
 
 
 def bench(kit, name, corner, cells):

@@ -2,14 +2,9 @@
 # test_logic_report.py  dac6_logic report from the sign-off's values
 # ----------------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import logic_report  # noqa: E402
+from benches.logic import report as logic_report
 
 
 def values(path, skip=None, garble=None):

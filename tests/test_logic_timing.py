@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import rawfiles
+from benches.logic import timing
+from conftest import ABORTED_RUN
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import logic_timing as timing  # noqa: E402
-import rawfiles  # noqa: E402
 
 
 # ============================================================================
@@ -217,6 +217,19 @@ def test_a_short_or_garbled_run_is_refused(tmp_path):
 
 
 def test_without_signoff_it_fails():
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic_timing.py")],
+    result = subprocess.run([sys.executable, "-m", "benches.logic.timing"], cwd=ROOT,
                             capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0 and "is not set" in result.stderr
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_run_that_ngspice_aborts_fails_the_step(tmp_path, stand_in, code):
+    stand_in(ABORTED_RUN + f"exit {code}\n")
+    folders = [tmp_path / "run0", tmp_path / "run1"]
+    with pytest.raises(timing.TimingError) as error:
+        timing.simulate(folders, ["step deck\n.end\n"] * 2)
+    for folder in folders:
+        assert f"ngspice aborted the run at 'doAnalyses: TRAN:  Timestep too small" in str(error.value)
+        assert str(folder / "run.log") in str(error.value)
+        assert "simulation(s) aborted" in (folder / "run.log").read_text()
+    assert (f"ngspice ended with {code}" in str(error.value)) is bool(code)

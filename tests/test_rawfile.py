@@ -2,17 +2,11 @@
 # test_rawfile.py       reader of binary ngspice raw files
 # ----------------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import rawfile  # noqa: E402
-import rawfiles  # noqa: E402
+import rawfiles
+from kutsize import rawfile
 
 
 def waves(count):

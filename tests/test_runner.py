@@ -2,9 +2,6 @@
 # test_runner.py        parallel ngspice runs: reruns and failures
 # ----------------------------------------------------------------------------
 
-import os
-import shutil
-
 import pytest
 
 from kutsize import runner
@@ -22,15 +19,6 @@ print va
 """
 
 
-def stand_in(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    path = folder / "ngspice"
-    path.write_text("#!/usr/bin/env bash\n" + script.replace("REAL", shutil.which("ngspice")))
-    path.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
-
 def jobs(tmp_path, count=3):
     return [runner.Job(("case", index), DECK, tmp_path / f"run{index}", expect=("va",))
             for index in range(count)]
@@ -42,23 +30,23 @@ def test_every_job_returns_its_figures(tmp_path):
     assert all(figures["va"] == pytest.approx(1.0) for figures in results.values())
 
 
-def test_one_crash_is_run_again(tmp_path, monkeypatch):
+def test_one_crash_is_run_again(tmp_path, stand_in):
     marker = tmp_path / "crashed"
-    stand_in(tmp_path, monkeypatch, f'if [ ! -e {marker} ]; then touch {marker}; kill -9 $$; fi\n'
-                                    'exec REAL "$@"\n')
+    stand_in(f'if [ ! -e {marker} ]; then touch {marker}; kill -9 $$; fi\n'
+             'exec REAL "$@"\n')
     results = runner.run_all(jobs(tmp_path, 1), Kit("ihp-sg13g2"), count=1)
     assert marker.exists() and results[("case", 0)]["va"] == pytest.approx(1.0)
 
 
-def test_reruns_stop_at_their_count(tmp_path, monkeypatch):
-    stand_in(tmp_path, monkeypatch, f'echo x >> {tmp_path}/tries; kill -9 $$\n')
+def test_reruns_stop_at_their_count(tmp_path, stand_in):
+    stand_in(f'echo x >> {tmp_path}/tries; kill -9 $$\n')
     with pytest.raises(runner.RunError, match=f"after {runner.RETRIES} reruns"):
         runner.run_all(jobs(tmp_path, 1), Kit("ihp-sg13g2"), count=1)
     assert len((tmp_path / "tries").read_text().split()) == runner.RETRIES + 1
 
 
-def test_error_is_never_run_again(tmp_path, monkeypatch):
-    stand_in(tmp_path, monkeypatch, f'echo x >> {tmp_path}/tries; echo "Error: broken deck"; exit 1\n')
+def test_error_is_never_run_again(tmp_path, stand_in):
+    stand_in(f'echo x >> {tmp_path}/tries; echo "Error: broken deck"; exit 1\n')
     with pytest.raises(runner.RunError, match="case 0"):
         runner.run_all(jobs(tmp_path, 1), Kit("ihp-sg13g2"), count=1)
     assert len((tmp_path / "tries").read_text().split()) == 1

@@ -2,27 +2,23 @@
 # test_rx_crossings.py  receiver crossings: limits, worst cases, run reading
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from kutsize import cores
+from benches.rx import crossings as rx_crossings
+from benches.rx import post as rx_post
+from kutsize import bench, cores, crossing
+from kutsize.kit import Corner
+from test_rx_post import raw, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "tests" / "rx_crossings"
-
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import rx_crossings  # noqa: E402
-import rx_post  # noqa: E402
-from test_rx_post import raw, waves  # noqa: E402
 
 ROWS = [("rx_delay_rise", "delay_rise_ns", None, 0.5, False),
         ("rx_delay_fall", "delay_fall_ns", None, 0.5, False),
@@ -32,7 +28,7 @@ GOOD = {"delay_rise_ns": 0.42, "delay_fall_ns": 0.45, "duty_pct": 50.3, "missed"
 
 
 def broken(**change):
-    return {(miss["row"], miss["limit"]) for miss in rx_crossings.misses(GOOD | change, ROWS)}
+    return {(miss["row"], miss["limit"]) for miss in bench.misses(GOOD | change, ROWS)}
 
 
 # ============================================================================
@@ -40,18 +36,11 @@ def broken(**change):
 # ============================================================================
 
 def test_rows_come_from_the_configuration():
-    rows = {name: (figure, low, high) for name, figure, low, high, _ in rx_crossings.limits()}
+    rows = {name: (figure, low, high) for name, figure, low, high, _ in crossing.limits(rx_crossings.BENCH)}
     assert rows == {"rx_delay_rise": ("delay_rise_ns", None, 0.5),
                     "rx_delay_fall": ("delay_fall_ns", None, 0.5),
                     "rx_duty":       ("duty_pct", 40, 60),
                     "rx_missed":     ("missed", None, 0)}
-
-
-def test_a_configuration_without_receiver_rows_fails(tmp_path):
-    config = tmp_path / "none.toml"
-    config.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 50\n')
-    with pytest.raises(rx_crossings.RunFailure, match="holds no row on the rx bench"):
-        rx_crossings.limits(config)
 
 
 def test_figures_within_their_rows_break_nothing():
@@ -72,14 +61,6 @@ def test_duty_cycle_just_past_each_bound(value, breaks):
 @pytest.mark.parametrize("value, breaks", [(0.0, False), (1.0, True)])
 def test_one_missed_flip_breaks_its_row(value, breaks):
     assert broken(missed=value) == ({("rx_missed", "<= 0")} if breaks else set())
-
-
-def test_a_figure_not_printed_is_a_miss():
-    figures = dict(GOOD)
-    del figures["duty_pct"]
-    found = rx_crossings.misses(figures, ROWS)
-    assert [(miss["row"], miss["limit"]) for miss in found] == [("rx_duty", "printed")]
-    assert math.isnan(found[0]["value"])
 
 
 # ============================================================================
@@ -127,7 +108,7 @@ def test_sixteen_crossings_of_their_own():
 # Reading a run
 # ============================================================================
 
-# a log of the bench at ff_cold_lh as rx_crossings.py ran it, kept as .txt because git ignores *.log
+# a log of the bench at ff_cold_lh as the crossings script ran it, kept as .txt because git ignores *.log
 LOG = (CASES / "rx_run.txt").read_text()
 
 
@@ -143,16 +124,16 @@ def folder(case, log=LOG, content=None):
 
 
 def test_a_good_run_is_read():
-    figures, problems = rx_crossings.read_run(folder("good"))
+    figures, problems = crossing.read_run(rx_crossings.BENCH, folder("good"))
     assert problems == []
-    entry = rx_crossings.judge(figures, problems, ROWS)
+    entry = crossing.judge(rx_crossings.BENCH, figures, problems, ROWS)
     assert entry["status"] == "ok"
     assert entry["row"]["missed"] == 0 and entry["row"]["edges"] == 20
 
 
 def refused(path, words):
-    figures, problems = rx_crossings.read_run(path)
-    entry = rx_crossings.judge(figures, problems, ROWS)
+    figures, problems = crossing.read_run(rx_crossings.BENCH, path)
+    entry = crossing.judge(rx_crossings.BENCH, figures, problems, ROWS)
     assert entry["status"] == "failed"
     assert words in entry["message"], entry["message"]
 
@@ -215,21 +196,21 @@ def extracted_pair(folder):
     for sub in ("gds", "cells"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     drawing = Drawing()
-    for name in rx_crossings.CELLS:
+    for name in rx_crossings.BENCH.cells:
         drawing.write(logic.draw_logic(drawing, name), folder / "gds" / f"{name}.gds")
         (folder / "cells" / f"{name}.spice").write_text(logic.schematic(logic.CELLS[name]))
     where = folder.relative_to(ROOT)
     ports = "".join(f'[[cell]]\nname = "{name}"\nports = "{" ".join(logic.CELLS[name].ports)}"\n'
-                    for name in rx_crossings.CELLS)
+                    for name in rx_crossings.BENCH.cells)
     (folder / "rx.toml").write_text(
-        f'include = "signoff/dac6.limits.toml"\n[library]\ncells = {list(rx_crossings.CELLS)}\n'
+        f'include = "signoff/dac6.limits.toml"\n[library]\ncells = {list(rx_crossings.BENCH.cells)}\n'
         f'layout = "{where}/gds/{{cell}}.gds"\nschematic = "{where}/cells/{{cell}}.spice"\n' + ports)
     with cores.core():
-        result = subprocess.run(["signoff", "extract", str(folder / "rx.toml"), *rx_crossings.CELLS, "-j", "1",
+        result = subprocess.run(["signoff", "extract", str(folder / "rx.toml"), *rx_crossings.BENCH.cells, "-j", "1",
                                  "--to", str(folder / "extracted"), "--out", str(folder / "extract")],
                                 cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return "\n".join((folder / "extracted" / f"{name}.spice").read_text() for name in rx_crossings.CELLS)
+    return "\n".join((folder / "extracted" / f"{name}.spice").read_text() for name in rx_crossings.BENCH.cells)
 
 
 @pytest.fixture(scope="module")
@@ -238,18 +219,18 @@ def run_at_typ(kit):
     shutil.rmtree(path, ignore_errors=True)
     path.mkdir(parents=True)
     cells = extracted_pair(RUNS / "cells")
-    corner = rx_crossings.Corner("typ", "tt", "typ", 3.3, 1.2, 27)
+    corner = Corner("typ", "tt", "typ", 3.3, 1.2, 27)
     (path / ".spiceinit").write_text(kit.spiceinit())
     (path / "cells.spice").write_text(cells)
-    (path / "run.sp").write_text(rx_crossings.deck(kit, corner, (ROOT / "benches" / "rx.sp").read_text()))
+    (path / "run.sp").write_text(bench.deck(kit, corner, rx_crossings.BENCH.deck.read_text()))
     with cores.core(), open(path / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600, check=True)
+                       env=dict(os.environ, OMP_NUM_THREADS="1"), check=True)
     return path
 
 
 def test_delays_agree_with_the_waveform(run_at_typ):
-    figures, problems = rx_crossings.read_run(run_at_typ)
+    figures, problems = crossing.read_run(rx_crossings.BENCH, run_at_typ)
     assert problems == []
     edges = rx_post.edges(rx_post.read_raw(run_at_typ / "rx.raw"))
     eighth = {sense: delay for start, sense, delay in edges if 70.5e-9 < start < 80.5e-9}

@@ -10,14 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-POST = ROOT / "benches" / "rx_post.py"
-RUNS = ROOT / "build" / "tests" / "rx_post"
+import rawfiles
+from benches.rx import post as rx_post
 
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests"))
-import rawfiles  # noqa: E402
-import rx_post  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "tests" / "rx_post"
 
 AVDD       = 3.0
 DVDD       = 1.08
@@ -99,7 +96,7 @@ def post(case, content, signoff=True):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if signoff:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "benches.rx.post"], cwd=ROOT, capture_output=True, text=True,
                           env=environment)
 
 
@@ -113,7 +110,7 @@ def counted(result):
 def refused(result, words):
     assert result.returncode != 0, result.stdout
     assert "missed =" not in result.stdout, result.stdout
-    assert "rx_post: " in result.stderr and words in result.stderr, result.stderr
+    assert "rx post: " in result.stderr and words in result.stderr, result.stderr
 
 
 # ============================================================================

@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import ABORTED_RUN
 from kutsize import spice
 from kutsize.kit import Kit
 
@@ -47,3 +48,11 @@ def test_truncated_deck_fails_the_run(tmp_path):
     deck = DIVIDER.format(extra="")[:40]
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path / "truncated", Kit("ihp-sg13g2"))
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_run_that_ngspice_aborts_fails_with_its_log(tmp_path, stand_in, code):
+    stand_in(ABORTED_RUN + 'echo "tap = 0.75"\n' + f"exit {code}\n")
+    with pytest.raises(spice.SpiceError, match=str(tmp_path / "aborted" / "ngspice.out")):
+        spice.run(DIVIDER.format(extra=""), tmp_path / "aborted", Kit("ihp-sg13g2"))
+    assert "simulation(s) aborted" in (tmp_path / "aborted" / "ngspice.out").read_text()

@@ -6,10 +6,10 @@ import math
 import re
 from pathlib import Path
 
-from kutsize.cell import basecap, biasblock, corners, linearity, mos, proof, sizing, wakeup
+from kutsize.cell import basecap, biasblock, corners, linearity, mos, proof, relation, sizing, wakeup
 from kutsize.fit import fitfile
 from kutsize.kit import CORNERS, Kit, check_name
-from kutsize.options import number, required
+from kutsize.options import number, required, whole
 
 REPORT = Path("build/reports/dac6_unit.json")
 AGREEMENT = Path("build/reports/dac6_agreement.json")
@@ -19,18 +19,28 @@ TILES = 64           # 63 units and the reference; the dummies' bases sit on VSS
 CAP_CORNERS = ("typ", "slow")
 NEEDED = ("npn13G2", "rppd", "sg13_lv_nmos", "sg13_hv_nmos")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|(?i:inf|infinity|nan))"
 
 
 class UsageError(Exception):
     pass
 
 
-def value(text):
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*", text)
-    found = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0) if match else math.nan
+def value(name, text):
+    """A number with an optional SI prefix, as in 20u."""
+    match = re.fullmatch(rf"\s*({NUMBER})\s*([fpnumk]?)\s*", text)
+    if match is None:
+        raise UsageError(f"{name}: cannot read '{text}' as a number")
+    found = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
     if not math.isfinite(found):
-        raise UsageError(f"cannot read '{text}' as a number")
+        raise UsageError(f"{name} must be a finite number")
     return found
+
+
+def amperes(current):
+    scale, prefix = next(((scale, prefix) for prefix, scale in reversed(SUFFIX.items())
+                          if current >= scale), (1e-15, "f"))
+    return f"{current / scale:.4g} {prefix}A"
 
 
 def validate(args):
@@ -47,7 +57,7 @@ def validate(args):
         unary, binary = linearity.parse_split(args.split, args.bits)
     except ValueError as error:
         raise UsageError(f"--split: {error}") from None
-    lsb = value(args.lsb)
+    lsb = value("--lsb", args.lsb)
     if lsb <= 0:
         raise UsageError("--lsb must be positive")
     if not 0 < args.yield_ < 1:
@@ -62,6 +72,24 @@ def validate(args):
     if not Path(args.bias).is_file():
         raise UsageError(f"--bias: bias schematic {args.bias} does not exist")
     return unary, binary, lsb
+
+
+def check_reach(content, lsb, args):
+    """Refuse an LSB for which some candidate has no rppd chain, before any ngspice run."""
+    # The fit file keeps six digits, so these limits can lie about 2e-4 from those
+    # of the ngspice line. An LSB in that band is refused later by the sizing.
+    alpha = sizing.alpha_nominal(content)
+    least, largest = sizing.current_range(sizing.fitted_line(content), alpha, args.emitters)
+    if least <= lsb <= largest:
+        return
+    if lsb > largest:
+        limit = f"above {amperes(largest)}, the largest"
+    else:
+        limit = f"below {amperes(least)}, the least"
+    gm_r = sizing.HEADROOM_V * alpha / relation.thermal_voltage()
+    raise UsageError(f"--lsb {args.lsb} is {limit} LSB for which an rppd chain gives "
+                     f"I R = {sizing.HEADROOM_V:g} V at typ (gm R = {gm_r:.3g}), so it must lie "
+                     f"between {amperes(least)} and {amperes(largest)}")
 
 
 # ============================================================================
@@ -282,6 +310,7 @@ def run(args):
     missing = [name for name in NEEDED if name not in content["devices"]]
     if missing:
         raise fitfile.FitFileError(f"fit file {args.fit} lacks {', '.join(missing)}; run make fit")
+    check_reach(content, lsb, args)
     work = Path(args.work)
 
     report = Report()
@@ -407,7 +436,7 @@ def agreement(kit, content, lsb, chosen, table, args, work):
 
 
 def add_arguments(parser):
-    parser.add_argument("--bits", type=int,
+    parser.add_argument("--bits", type=whole,
                         help="resolution of the converter, 2 or more; required")
     parser.add_argument("--split",
                         help="unary and binary bits, as in 3u3b, 6b or 6u; required")
@@ -437,7 +466,7 @@ def add_arguments(parser):
                         help="the bias block's report written, JSON (default %(default)s)")
     parser.add_argument("--work", default=str(WORK),
                         help="folder of the ngspice runs (default %(default)s)")
-    parser.add_argument("--emitters", type=int,
+    parser.add_argument("--emitters", type=whole,
                         help="npn13G2 instances M, even; left out, the least M meeting --dominance and --margin")
     parser.add_argument("--prove", action="store_true",
                         help="then prove the predicted sigma against Monte Carlo, if every check passed")

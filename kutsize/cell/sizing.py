@@ -15,6 +15,7 @@ SEGMENT_W_UM = 0.5
 GRID_UM      = 0.01
 PROBE_L_UM   = (5.0, 20.0)
 PROBE_V      = 0.1
+SEGMENTS     = 99      # most rppd segments in one chain
 EMITTERS     = range(2, 17, 2)
 
 NPN_AREA_UM2 = 2 * tile.NPN_HALF_X * (tile.NPN_BELOW + tile.NPN_ABOVE)
@@ -62,15 +63,51 @@ def resistor_line(kit, work, width=SEGMENT_W_UM):
     return slope, head
 
 
+def fitted_line(content, width=SEGMENT_W_UM):
+    """Body ohm per um and head ohm as resistor_line gives them, from the fit file's nominal R."""
+    nominal = {geometry.get("l_um"): geometry.get("R", {}).get("nominal")
+               for geometry in content["devices"]["rppd"]["geometries"]
+               if geometry.get("w_um") == width}
+    try:
+        short, long = (float(nominal[length]) for length in PROBE_L_UM)
+    except (KeyError, TypeError, ValueError):
+        short = long = math.nan
+    slope = (long - short) / (PROBE_L_UM[1] - PROBE_L_UM[0])
+    head = short - slope * PROBE_L_UM[0]
+    if not (slope > 0 and head >= 0):
+        lengths = " and ".join(f"{length:g}" for length in PROBE_L_UM)
+        raise SizingError(f"the fit file holds no usable nominal rppd R at w = {width} um "
+                          f"and l = {lengths} um; run make fit")
+    return slope, head
+
+
+def counts(emitters=None):
+    """Emitter counts of the candidates, with the one given."""
+    return sorted(set(EMITTERS) | ({emitters} if emitters else set()))
+
+
+def current_range(line, alpha, emitters=None, headroom=HEADROOM_V):
+    """Least and largest LSB current for which every candidate has its resistor.
+
+    The shortest chain is one segment of one grid step, and the longest is
+    SEGMENTS segments as long as the narrowest tile allows.
+    """
+    slope, head = line
+    shortest = head + slope * GRID_UM
+    longest = SEGMENTS * (head + slope * tile.segment_max(min(counts(emitters))))
+    return headroom * alpha / longest, headroom * alpha / shortest
+
+
 def choose_resistor(slope, head, current, emitters, width=SEGMENT_W_UM, headroom=HEADROOM_V):
     """The largest R with I R within the headroom, in the fewest segments that fit the tile."""
     budget = headroom / current
     longest = tile.segment_max(emitters)
-    for segments in range(1, 100):
+    for segments in range(1, SEGMENTS + 1):
         length = math.floor(((budget / segments - head) / slope) / GRID_UM + 1e-9) * GRID_UM
         if 0 < length <= longest:
             return Resistor(width, round(length, 4), segments, slope * length, head)
-    raise SizingError(f"no rppd chain at w = {width} um reaches {budget:.0f} ohm")
+    raise SizingError(f"no chain of 1 to {SEGMENTS} rppd segments at w = {width} um, each "
+                      f"{GRID_UM:g} to {longest:g} um long, gives {budget:.4g} ohm")
 
 
 # ============================================================================
@@ -125,10 +162,9 @@ def choose(content, line, current, required, dominance, margin, emitters=None):
     that fit its own tile, whose width follows the emitter count.
     """
     slope, head = line
-    counts = sorted(set(EMITTERS) | ({emitters} if emitters else set()))
     alpha = alpha_nominal(content)
     table = []
-    for count in counts:
+    for count in counts(emitters):
         resistor = choose_resistor(slope, head, current / alpha, count)
         row = candidate(content, resistor, count, current, required, dominance, margin)
         row["resistor"] = resistor

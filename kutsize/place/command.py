@@ -13,6 +13,7 @@ from kutsize.layout.switch import draw_cascode, draw_switch
 from kutsize.layout.unit import draw_unit, draw_unit_block
 from kutsize.cell.relation import thermal_voltage
 from kutsize.kit import Kit
+from kutsize.options import whole
 from kutsize.place import array, core, irdrop, logic_block, pattern
 from kutsize.place.table import RING, UNARY
 
@@ -138,7 +139,7 @@ def add_arguments(parser):
                         help="unary and binary cells, Nu+Mb; dac6 takes 7u+3b only (default %(default)s)")
     parser.add_argument("--pattern", default="cc2d",
                         help="unit placement pattern, cc2d or rows (default %(default)s)")
-    parser.add_argument("--dummies", type=int, default=1,
+    parser.add_argument("--dummies", type=whole, default=1,
                         help="rings of dummy tiles; dac6 takes 1 only (default %(default)s)")
     parser.add_argument("--out", default="build/dac6.gds",
                         help="GDS of dac6_array (default %(default)s)")

@@ -1,10 +1,10 @@
 dac6_rx at 100 MHz from DVDD into the clock tree's first buffer
 * ----------------------------------------------------------------------------
-* rx.sp                 dac6_rx delay and duty cycle at 100 MHz
+* bench.sp              dac6_rx delay and duty cycle at 100 MHz
 * ----------------------------------------------------------------------------
 
 * signoff supplies the models, the temperature, vdd, dvdd and the extracted
-* cells; rx_post.py reads rx.raw for missed flips
+* cells; post.py reads rx.raw for missed flips
 
 * ============================================================================
 * Supplies and input

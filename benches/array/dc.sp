@@ -1,6 +1,6 @@
 dac6_array cell currents at full scale
 * ----------------------------------------------------------------------------
-* array_dc.sp           collector current of every dac6_array cell
+* dc.sp                 collector current of every dac6_array cell
 * ----------------------------------------------------------------------------
 
 * signoff supplies the models, the temperature and the extracted dac6_array;

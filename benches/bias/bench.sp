@@ -1,10 +1,10 @@
 dac6 bias on the core: static point, loop gain, wake-up and power-down
 * ----------------------------------------------------------------------------
-* bias.sp               dac6_bias with dac6_core, every cell on IOUTP
+* bench.sp              dac6_bias with dac6_core, every cell on IOUTP
 * ----------------------------------------------------------------------------
 
 * signoff supplies the models, the temperature, vdd and the extracted cells;
-* bias_post.py reads this run's log, wake.raw and the cells it simulated
+* post.py reads this run's log, wake.raw and the cells it simulated
 
 * ============================================================================
 * Supply, PD and IREF
@@ -65,11 +65,12 @@ Cn     outn  0     1p
 set filetype=binary
 
 * wake-up from power-down, saving only the output and the npn13G2 terminals,
-* whose names bias_post.py reads from the extracted cells; ngspice lowers the
+* whose names post.py reads from the extracted cells; ngspice lowers the
 * case of the deck's lines, so the project's path goes through setcs, which
-* keeps it
+* keeps it. post.py runs as a file here, in the run's folder, where it finds
+* run.sp and cells.spice.
 setcs project = "$ROOT"
-set probes = ( `python3 $project/benches/bias_post.py --probes` )
+set probes = ( `python3 $project/benches/bias/post.py --probes` )
 save $probes avdd outp vcas vb cref bref
 tran 0.5n 1.15u 0 2n
 write wake.raw

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# logic_codes_post.py   pattern check and CLK-to-gate delays of dac6_logic
+# codes_post.py         pattern check and CLK-to-gate delays of dac6_logic
 # ----------------------------------------------------------------------------
 
 import os
@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-import logic_codes as schedule
-import rawfile
+from benches.logic import codes as schedule
+from kutsize import rawfile
 
 RAW    = "logic_codes.raw"
 GATES  = tuple(f"{gate}{k}" for k in range(10) for gate in ("dp", "dn"))
@@ -181,4 +181,4 @@ if __name__ == "__main__":
     try:
         main()
     except (PostError, OSError) as error:
-        sys.exit(f"logic_codes_post: {error}")
+        sys.exit(f"logic codes post: {error}")

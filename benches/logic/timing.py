@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_timing.py       setup and hold at the D pins of dac6_logic
+# timing.py             setup and hold at the D pins of dac6_logic
 # ----------------------------------------------------------------------------
 
 """Finds setup and hold at each D pin of the extracted dac6_logic by a bisection
@@ -18,10 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import rawfile  # noqa: E402
-from logic_codes import thermometer  # noqa: E402
+from benches.logic.codes import thermometer
+from kutsize import rawfile
+from kutsize.bench import aborted
 
 PERIOD    = 3e-9         # CLK period of the run at the window's high end
 SHORTEST  = 2e-9         # least CLK period of the bisection steps
@@ -34,7 +32,6 @@ PUSHOUT   = 1.1          # a captured Q may switch this much later than with D s
 CHECK     = 0.1e-9       # Q is judged this long before the next edge
 HIGH, LOW = 0.9, 0.1     # shares of AVDD that a settled Q must pass
 TSTEP     = "100p"       # largest time step of a run
-TIMEOUT   = 1800         # s for one run
 PINS      = tuple(range(6))
 MSB       = (3, 4, 5)
 KINDS     = ("setup", "hold")
@@ -263,14 +260,13 @@ def simulate(folders, texts):
             env=dict(os.environ, OMP_NUM_THREADS="1"))))
     problems = []
     for folder, log, process in started:
-        try:
-            code = process.wait(timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            code = f"a time-out after {TIMEOUT} s"
+        code = process.wait()
         log.close()
         if code != 0:
-            problems.append(f"ngspice ended with {code} in {folder}")
+            problems.append(f"ngspice ended with {code}, see {folder / 'run.log'}")
+        line = aborted((folder / "run.log").read_text(errors="replace"))
+        if line:
+            problems.append(f"ngspice aborted the run at '{line}', see {folder / 'run.log'}")
     if problems:
         raise TimingError("; ".join(problems))
     return [folder / RAW for folder in folders]
@@ -372,4 +368,4 @@ if __name__ == "__main__":
     try:
         main()
     except (TimingError, OSError) as error:
-        sys.exit(f"logic_timing: {error}")
+        sys.exit(f"logic timing: {error}")

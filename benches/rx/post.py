@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# rx_post.py            missed flips of the receiver bench
+# post.py               missed flips of the receiver bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-import rawfile
+from kutsize import rawfile
 
 RAW        = "rx.raw"
 NODES      = ("time", "a", "y", "dvdd", "avdd")
@@ -95,4 +95,4 @@ if __name__ == "__main__":
     try:
         main()
     except (PostError, OSError) as error:
-        sys.exit(f"rx_post: {error}")
+        sys.exit(f"rx post: {error}")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bias_post.py          VCE, cascode margins and wake-up of the bias bench
+# post.py               VCE, cascode margins and wake-up of the bias bench
 # ----------------------------------------------------------------------------
 
 import json
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-import rawfile
+from kutsize import rawfile
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # a value ends its own line: an empty one must not take the next line's number
@@ -340,4 +340,4 @@ if __name__ == "__main__":
     try:
         main()
     except (PostError, OSError) as error:
-        sys.exit(f"bias_post: {error}")
+        sys.exit(f"bias post: {error}")

@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_report.py       dac6_logic report from the sign-off's values
+# report.py             dac6_logic report from the sign-off's values
 # ----------------------------------------------------------------------------
 
 """Writes build/reports/dac6_logic.json from the values of the last signoff run:
@@ -15,7 +14,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parents[1]
+from kutsize.bench import ROOT
+
 CONFIG  = ROOT / "signoff" / "dac6.toml"
 VALUES  = ROOT / "build" / "signoff" / "dac6" / "spec" / "values.csv"
 REPORT  = ROOT / "build" / "reports" / "dac6_logic.json"
@@ -94,4 +94,4 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (ReportError, OSError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"logic_report: {error}")
+        sys.exit(f"logic report: {error}")

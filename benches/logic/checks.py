@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_checks.py       second measurements of the dac6_logic figures
+# checks.py             second measurements of the dac6_logic figures
 # ----------------------------------------------------------------------------
 
 """Two checks of the dac6_logic benches at one corner, outside CI:
@@ -18,23 +17,17 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from benches.logic import codes_post, timing
+from kutsize import bench
+from kutsize.bench import BUILD, ROOT
+from kutsize.kit import Kit
 
-import crossings  # noqa: E402
-import logic_codes_post  # noqa: E402
-import logic_timing  # noqa: E402
-from kutsize.kit import Kit  # noqa: E402
-
-RUNS       = ROOT / "build" / "logic_checks"
-CELLS      = ROOT / "build" / "reports" / "dac6_cells.json"
-REPORT     = ROOT / "build" / "reports" / "dac6_logic_checks.json"
+RUNS       = BUILD / "logic_checks"
+CELLS      = BUILD / "reports" / "dac6_cells.json"
+REPORT     = BUILD / "reports" / "dac6_logic_checks.json"
 SUM_SHARE  = 0.15       # the sum of cell delays must lie within this share of the bench's
 SWEEP      = 9          # offsets of the sweep, one resolution apart
-TIMEOUT    = 3600
 
 
 class CheckError(Exception):
@@ -62,11 +55,11 @@ def path_sum(cells, corner, rx_rise_ns, gate, sense):
     return parts, sum(parts.values())
 
 
-def run_deck(kit, corner, folder, bench, cells_text, raw):
-    text = crossings.deck(kit, corner, bench.read_text())
-    problems, seconds = crossings.simulate(kit, folder, text, cells_text, raw, TIMEOUT)
+def run_deck(kit, corner, folder, deck, cells_text, raw):
+    text = bench.deck(kit, corner, deck.read_text())
+    problems, seconds = bench.simulate(kit, folder, text, cells_text, raw)
     if problems:
-        raise CheckError(f"{bench.name} at {corner.name}: {'; '.join(problems)}")
+        raise CheckError(f"{deck.relative_to(ROOT)} at {corner.name}: {'; '.join(problems)}")
     return (folder / "run.log").read_text(), seconds
 
 
@@ -74,21 +67,21 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
     """The bisection of every search, then a sweep of the worst setup search's D edge."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text("\n".join(line for line in crossings.header(kit, corner)
+    header.write_text("\n".join(line for line in bench.header(kit, corner)
                                 if not line.startswith(".include cells")) + "\n")
     netlist = folder / "cells.spice"
     netlist.write_text(cells_text)
     (folder / ".spiceinit").write_text(kit.spiceinit())
     os.environ["HOME"] = str(folder)
-    runs = logic_timing.plan()
+    runs = timing.plan()
     count = [0]
 
     def run(offsets, period):
         count[0] += 1
-        return logic_timing.run_step(folder / f"step{count[0] - 1:02d}", header, netlist, runs, offsets, period)
+        return timing.run_step(folder / f"step{count[0] - 1:02d}", header, netlist, runs, offsets, period)
 
-    low, high, period, reference = logic_timing.search(run, runs)
-    setups = [s for s in logic_timing.SEARCHES if s.kind == "setup"]
+    low, high, period, reference = timing.search(run, runs)
+    setups = [s for s in timing.SEARCHES if s.kind == "setup"]
     worst = max(setups, key=lambda s: high[s])
     resolution = high[worst] - low[worst]
 
@@ -99,8 +92,8 @@ def setup_sweep(kit, corner, folder, cells_text, jobs):
         trial = dict(high)
         trial[worst] = offset
         step = folder / f"sweep{offsets.index(offset):02d}"
-        found = logic_timing.run_step(step, header, netlist, runs, trial, period)
-        return logic_timing.passes(runs, found, reference)[worst]
+        found = timing.run_step(step, header, netlist, runs, trial, period)
+        return timing.passes(runs, found, reference)[worst]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         verdicts = list(pool.map(one, offsets))
@@ -126,21 +119,21 @@ def main():
         raise CheckError(f"{CELLS} does not exist; run make characterise")
     cells = json.loads(CELLS.read_text())
     RUNS.mkdir(parents=True, exist_ok=True)
-    block = crossings.extracted_cells(["dac6_logic", "dac6_rx", "dac6_buf", "dac6_switch_1", "dac6_switch_2",
+    block = bench.extracted_cells(["dac6_logic", "dac6_rx", "dac6_buf", "dac6_switch_1", "dac6_switch_2",
                                        "dac6_switch_4", "dac6_switch_8"], RUNS, "logic_checks")
 
     with ThreadPoolExecutor(max_workers=3) as pool:
-        codes = pool.submit(run_deck, kit, corner, RUNS / "codes", ROOT / "benches" / "logic_codes.sp",
-                            block, logic_codes_post.RAW)
-        rx = pool.submit(run_deck, kit, corner, RUNS / "rx", ROOT / "benches" / "rx.sp", block, "rx.raw")
+        codes = pool.submit(run_deck, kit, corner, RUNS / "codes", ROOT / "benches" / "logic" / "codes.sp",
+                            block, codes_post.RAW)
+        rx = pool.submit(run_deck, kit, corner, RUNS / "rx", ROOT / "benches" / "rx" / "bench.sp", block, "rx.raw")
         sweep = pool.submit(setup_sweep, kit, corner, RUNS / "setup", block, max(args.jobs - 2, 1))
         codes.result()
         rx_log, _ = rx.result()
         setup = sweep.result()
 
-    found, wrong, _, worst = logic_codes_post.figures(
-        logic_codes_post.read_raw(RUNS / "codes" / logic_codes_post.RAW))
-    rx_rise = crossings.printed(rx_log, ["delay_rise_ns"])[0].get("delay_rise_ns")
+    found, wrong, _, worst = codes_post.figures(
+        codes_post.read_raw(RUNS / "codes" / codes_post.RAW))
+    rx_rise = bench.printed(rx_log, ["delay_rise_ns"])[0].get("delay_rise_ns")
     if rx_rise is None:
         raise CheckError("the receiver bench printed no delay_rise_ns")
     index, gate, sense = worst
@@ -167,6 +160,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CheckError, crossings.RunFailure, logic_timing.TimingError, logic_codes_post.PostError,
+    except (CheckError, bench.RunFailure, timing.TimingError, codes_post.PostError,
             OSError) as error:
-        sys.exit(f"logic_checks: {error}")
+        sys.exit(f"logic checks: {error}")

@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_char.py         delays and leakage of the logic cells
+# char.py               delays and leakage of the logic cells
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -15,21 +14,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from kutsize import cores
+from kutsize.bench import BUILD, CONFIG, ROOT, deck as corner_deck, simulate
+from kutsize.kit import CORNERS, Kit, KitError
 
-from crossings import deck as corner_deck, simulate  # noqa: E402
-from kutsize import cores  # noqa: E402
-from kutsize.kit import CORNERS, Kit, KitError  # noqa: E402
-
-BUILD   = ROOT / "build"
 RUNS    = BUILD / "logic_char"
 REPORT  = BUILD / "reports" / "dac6_cells.json"
-BENCHES = ROOT / "benches" / "logic"
-CONFIG  = "signoff/dac6.toml"
+BENCHES = ROOT / "benches" / "logic" / "cells"
 CELLS   = ("dac6_inv", "dac6_buf", "dac6_nand2", "dac6_nor2", "dac6_dff", "dac6_driver", "dac6_rx")
-TIMEOUT = 1800              # s, where the longest run takes 80 s
 
 UNITS = (("_converged", "flag"), ("_steps", "steps"), ("_errors", "errors"),
          ("_ns", "ns"), ("_ps", "ps"), ("_ff", "fF"), ("_na", "nA"), ("_ua", "uA"),
@@ -37,8 +29,8 @@ UNITS = (("_converged", "flag"), ("_steps", "steps"), ("_errors", "errors"),
 
 # a value ends its own line: an empty one must not take the next line's text
 ASSIGNED = re.compile(r"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*(\S*)", re.M | re.I)
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
-                   r"could not find|unknown (model|subckt)|unable to find definition|no such vector|"
+ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|could not find|"
+                   r"unknown (model|subckt)|unable to find definition|no such vector|"
                    r"measure .*failed|out of interval|is not valid", re.I)
 
 
@@ -219,18 +211,18 @@ def read_log(text, names):
     return figures, problems
 
 
-def run(kit, corner, deck, cells, runs=RUNS, timeout=TIMEOUT):
+def run(kit, corner, deck, cells, runs=RUNS):
     """One deck at one corner in its own folder: figures, problems, and the seconds ngspice took."""
     folder = Path(runs) / deck.name / corner.name
     problems, seconds = simulate(kit, folder, corner_deck(kit, corner, deck.path.read_text()), cells,
-                                 "run.raw", timeout)
+                                 "run.raw")
     figures, found = read_log((folder / "run.log").read_text(errors="replace"), deck.names())
     return figures, problems + found, seconds
 
 
-def attempt(kit, corner, deck, cells, runs, timeout):
+def attempt(kit, corner, deck, cells, runs):
     try:
-        figures, problems, seconds = run(kit, corner, deck, cells, runs, timeout)
+        figures, problems, seconds = run(kit, corner, deck, cells, runs)
     except OSError as error:
         return {"status": "failed", "message": str(error)}
     if problems:
@@ -293,8 +285,7 @@ def tables(decks, corners, cells):
     return "\n\n".join(blocks)
 
 
-def characterise(decks=None, corners=None, jobs=None, runs=RUNS, report=REPORT, cells=None,
-                 timeout=TIMEOUT, command=None):
+def characterise(decks=None, corners=None, jobs=None, runs=RUNS, report=REPORT, cells=None, command=None):
     """Run every deck at every corner and write the report; 0 when every run gave every figure."""
     started = time.monotonic()
     decks = DECKS if decks is None else decks
@@ -309,7 +300,7 @@ def characterise(decks=None, corners=None, jobs=None, runs=RUNS, report=REPORT, 
         cells, extraction = extract(runs / "extracted", runs / "extract", jobs)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(deck.name, name): pool.submit(attempt, kit, corner, deck, cells, runs, timeout)
+        futures = {(deck.name, name): pool.submit(attempt, kit, corner, deck, cells, runs)
                    for deck in decks for name, corner in corners.items()}
         results = {key: future.result() for key, future in futures.items()}
     wall = time.monotonic() - started
@@ -350,11 +341,11 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.jobs is not None and options.jobs < 1:
         parser.error(f"--jobs {options.jobs}: at least one run at a time")
-    command = shlex.join(["python3", "benches/logic_char.py", *argv])
+    command = shlex.join(["python3", "-m", "benches.logic.char", *argv])
     try:
         return characterise(jobs=options.jobs, command=command)
     except (RunFailure, KitError) as error:
-        print(f"logic_char: {error}", file=sys.stderr)
+        print(f"logic characterisation: {error}", file=sys.stderr)
         return 1
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# array_post.py         INL and DNL of dac6_array from its cell currents
+# post.py               INL and DNL of dac6_array from its cell currents
 # ----------------------------------------------------------------------------
 
 import os
@@ -7,10 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-# the project's own kutsize, ahead of any installed copy
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from kutsize.cell.linearity import inl_dnl, transfer  # noqa: E402
+from kutsize.cell.linearity import inl_dnl, transfer
 
 UNARY_BITS = 3
 BINARY_BITS = 3
@@ -80,4 +77,4 @@ if __name__ == "__main__":
     try:
         main()
     except LogError as error:
-        sys.exit(f"array_post: {error}")
+        sys.exit(f"array post: {error}")

@@ -1,25 +1,23 @@
 # ----------------------------------------------------------------------------
-# crossings.py          decks, cells and logs of the crossing scripts
+# bench.py              decks, runs and logs of the project's benches
 # ----------------------------------------------------------------------------
 
 import math
 import os
 import re
 import subprocess
-import sys
 import time
 import tomllib
 from pathlib import Path
 
+from kutsize import cores
+
 ROOT   = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from kutsize import cores  # noqa: E402
-
 BUILD  = ROOT / "build"
 CONFIG = "signoff/dac6.toml"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.I)
 # a value ends its own line: an empty one must not take the next line's number
 PRINTED = re.compile(rf"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*({NUMBER})(?:\s|$)", re.M | re.I)
 
@@ -118,7 +116,7 @@ def deck(kit, corner, bench):
 # Runs and logs
 # ============================================================================
 
-def simulate(kit, folder, text, cells, raw, timeout):
+def simulate(kit, folder, text, cells, raw):
     """One deck in its own folder, one ngspice thread on a free core of the pool: what went wrong,
     and the seconds it took."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,15 +131,24 @@ def simulate(kit, folder, text, cells, raw, timeout):
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     with cores.core():
         started = time.monotonic()
-        try:
-            with open(folder / "run.log", "w") as log:
-                result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                        stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-            if result.returncode != 0:
-                problems.append(f"ngspice exited with {result.returncode}")
-        except subprocess.TimeoutExpired:
-            problems.append(f"ngspice ran past {timeout} s")
-        return problems, time.monotonic() - started
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        seconds = time.monotonic() - started
+    if result.returncode != 0:
+        problems.append(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    line = aborted((folder / "run.log").read_text(errors="replace"))
+    if line:
+        problems.append(f"ngspice aborted the run at '{line}', see {folder / 'run.log'}")
+    return problems, seconds
+
+
+def aborted(log):
+    """The first line of a log at which ngspice gave up an analysis, or None."""
+    for line in log.splitlines():
+        if ABORTED.search(line):
+            return line.strip()
+    return None
 
 
 def printed(text, names):
@@ -157,8 +164,8 @@ def printed(text, names):
 
 
 def post_script(folder, script):
-    """The figures that a bench's post script prints for the run in folder."""
-    result = subprocess.run(["python3", f"benches/{script}"], cwd=ROOT,
+    """The figures that a bench's post script (a module such as benches.rx.post) prints for the run in folder."""
+    result = subprocess.run(["python3", "-m", script], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=folder.name),
                             capture_output=True, text=True)
     (folder / "post.log").write_text(result.stdout + result.stderr)

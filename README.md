@@ -11,7 +11,7 @@ make        # installs the package, sizes the unit, builds every layout and runs
 make test   # installs the package and runs the tests
 ```
 
-`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI does not run it, because the sign-off benches of dac6_logic fill the time of CI. `python3 benches/logic_checks.py` compares the CLK-to-gate delay and one setup time of dac6_logic with second measurements (doc/dac6_logic.md, section 6), outside CI.
+`make fit` repeats the mismatch fit of section 4 and writes tests/cases/fit_sg13g2.json. `make characterise` runs the delay, setup, hold and leakage benches of the logic cells on their extracted netlists at the four corners and writes build/reports/dac6_cells.json; CI does not run it, because the sign-off benches of dac6_logic fill the time of CI. `python3 -m benches.logic.checks` compares the CLK-to-gate delay and one setup time of dac6_logic with second measurements (doc/dac6_logic.md, section 6), outside CI.
 
 The machine must provide the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Magic, netgen, KLayout and the sign-off command `signoff`. The Python packages come from PyPI, where every package named by the specification is served.
 
@@ -57,6 +57,23 @@ kutsize fit --show sg13_hv_nmos --w 8 --l 0.45
 kutsize cell --bits 6 --split 3u3b --lsb 20u --inl 0.5 --yield 0.95 --prove
 ```
 
-## 6. Tests
+## 6. Benches
 
-`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. benches/bias.sp is the bench of the bias on the extracted core, which signoff runs at every corner, and `python3 benches/bias_crossings.py` runs it once at the crossings, outside CI. benches/rx.sp is the bench of the input receiver at 100 MHz, which signoff runs at every corner, and `python3 benches/rx_crossings.py` runs it once at its crossings, outside CI. benches/logic_codes.sp (typed out by benches/logic_codes.py), benches/logic_timing.py and benches/logic_leak.sp are the benches of dac6_logic, which signoff runs at every corner: every code at 100 MHz, setup and hold at the D pins, and the supply currents in power-down.
+The benches are plain ngspice decks, one folder a block under benches/, each beside the Python post script that reads its run. Each script is a module of its folder and runs from this folder as `python3 -m benches.BLOCK.NAME`. Code that several benches share is in the kutsize package: kutsize/rawfile.py reads ngspice's binary raw files, and kutsize/bench.py writes a deck's corner header, runs it in a folder of its own on a free core, reads its printed figures and judges them against the rows of signoff/dac6.toml. The folders are listed in the table below.
+
+| Folder | Benches and scripts | Run by |
+|---|---|---|
+| benches/array | dc.sp, the collector currents of the rc-extracted dac6_array at full scale, and post.py, its INL and DNL | `signoff run`, every corner |
+| benches/bias | bench.sp, the bias on the extracted core (static point, loop gain, wake-up, power-down), and post.py | `signoff run`, every corner; `python3 -m benches.bias.crossings` once at the crossings, outside CI |
+| benches/rx | bench.sp, the input receiver at 100 MHz, and post.py | `signoff run`, every corner; `python3 -m benches.rx.crossings` once at its crossings, outside CI |
+| benches/logic | codes.sp (typed out by codes.py) with codes_post.py, every code at 100 MHz; timing.py, setup and hold at the D pins; leak.sp, the supply currents in power-down | `signoff run`, every corner |
+| benches/logic | char.py with the cell decks in cells/, the delays, setup, hold, leakage and input capacitance of the logic cells | `make characterise` |
+| benches/logic | checks.py, second measurements of the CLK-to-gate delay and one setup time (doc/dac6_logic.md, section 6) | `python3 -m benches.logic.checks`, outside CI |
+| benches/logic | report.py, dac6_logic's report from the sign-off's values | .ci/run, after `signoff run` |
+| benches/cell | switch_margin.sp and unit_current.sp | `kutsize cell` and the tests |
+
+No bench script limits a run by its time. A run that ngspice aborts fails with the path of its log.
+
+## 7. Tests
+
+`make test` runs the project's own tests with pytest and pytest-xdist, one worker a core (`make test TEST_JOBS=2` sets fewer), and each test file on one worker. The session makes a pool of lock files in build/tests/session/cores, one a core, and names it in KUTSIZE_CORES. Every ngspice run of kutsize, and every extraction of a test, waits for a free core of that pool, so the workers and their threads never run more simulators than there are cores. The layouts are drawn once a session, and each cell is extracted once, into build/tests/extracted, by `signoff extract`. The cell benches in benches/cell run in build/tests, one folder for each ngspice run. The tests import the bench scripts as modules of the benches package, so pytest must run from this folder, as `make test` does.

@@ -124,7 +124,7 @@ variants (),(lvs)
 
 The .ext file of the array lists the classes 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000 mohm/sq and no other. The p+ tap diffusion therefore extracts with no resistance. The guard ring is one Activ loop under 2,486 contacts, so it becomes a near-ideal conductor around the array, and every tile's tap strip, 27.6 um of Activ under 81 contacts, bypasses its row rail. The raster solve with the tap diffusion (Activ under the Substrate marker) added at 0 ohm/sq and joined to the Metal1 by 17 ohm a contact gives 0.95 mV to 1.11 mV with the contact's 0.300 mV added, within 3.8% of the extraction at every cell (tests/test_irdrop.py). The same solve with the tap at 1 ohm/sq lowers the Metal1 rise by 3.8%, at 7 ohm/sq by 0.6%, and at the table's commented 79 ohm/sq by 0.05%, so a silicided tap of a few ohm per square changes the drawn Metal1's figure by a few percent at most. The comparison of the report with the extraction stays listed in signoff/pending (kutsize:miss:irdrop_crosscheck, kutsize:crosscheck:ir_drop).
 
-The array's own rows judge the same extracted netlist at every corner. benches/array_dc.sp feeds the eleven collectors 1.28 mA from one node that VB follows 0.25 V lower, so one operating point finds the full-scale VB, and benches/array_post.py builds the 64 codes from the ten cell currents against the endpoint line. The figures of the whole `signoff run` at commit 61287f3 are given in the table below. They stay small because cc2d balances the ground rise, and the extraction's ideal tap diffusion makes them smaller still (section 6).
+The array's own rows judge the same extracted netlist at every corner. benches/array/dc.sp feeds the eleven collectors 1.28 mA from one node that VB follows 0.25 V lower, so one operating point finds the full-scale VB, and benches/array/post.py builds the 64 codes from the ten cell currents against the endpoint line. The figures of the whole `signoff run` at commit 61287f3 are given in the table below. They stay small because cc2d balances the ground rise, and the extraction's ideal tap diffusion makes them smaller still (section 6).
 
 | Corner | VB | INL | DNL |
 |---|---|---|---|

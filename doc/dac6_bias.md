@@ -64,7 +64,7 @@ The layout passes the kit's DRC decks and LVS in `signoff run`, and `make layout
 
 ## 5. Figures per corner
 
-The figures below come from `signoff sim signoff/dac6.toml bias` on the extracted dac6_bias and dac6_core, run on the tree committed with this document. The bench (benches/bias.sp, with benches/bias_post.py) drives every cell onto IOUTP, terminates each output with 250 ohm to AVDD and 1 pF to VSS, and feeds IREF 20 uA while PD is low and 0 A while it is high. It runs, in this order:
+The figures below come from `signoff sim signoff/dac6.toml bias` on the extracted dac6_bias and dac6_core, run on the tree committed with this document. The bench (benches/bias/bench.sp, with benches/bias/post.py) drives every cell onto IOUTP, terminates each output with 250 ohm to AVDD and 1 pF to VSS, and feeds IREF 20 uA while PD is low and 0 A while it is high. It runs, in this order:
 
 - the wake-up: PD falls at 100 ns with IREF, and the run lasts 1.15 us. The wake-up time is the last entry of IOUTP into 0.5 LSB of its value 1 us after PD falls, and the highest VCE of any npn13G2 over the run is taken from the collector and emitter of every device of both cells, the reference and the replica included;
 - the static point, active, with every npn13G2's VCE and every cascode's VDS - VDSsat from ngspice's device tables. Newton's method does not converge on the extracted core under its bias with VCAS free, so a 1 GH inductor holds VCAS at DC to the value it settled to in the wake-up run and leaves it free in every AC run. Its DC current, under 1 nA at every corner, shows that the held point is the bias's own;
@@ -119,13 +119,13 @@ The wake bench was run at every corner with the pre-charge transistor in place a
 | fast | 47.9 ns | 83.4 ns | 1.301 V | 1.655 V |
 | hot | 49.8 ns | 75.3 ns | 1.264 V | 1.441 V |
 
-Without the pre-charge CREF rises on IREF's copy alone, and VCAS, driven from the replica, reaches its level before CREF does. The collectors then stand at VCAS less a cascode VGS while the emitters are still low, so the VCE rises to 1.66 V at typ and fast, over the 1.5 V rows and the model's vce_max of 1.6 V. The pre-charge keeps CREF and VCAS together and the VCE at 1.32 V at most. The 200 ns row does not catch the removal, as the review expected, but the VCE rows do. At slow the run without the pre-charge stopped at 171.6 ns with a time step too small in a replica npn13G2, when the pulse ended, so its figures are missing.
+Without the pre-charge CREF rises on IREF's copy alone, and VCAS, driven from the replica, reaches its level before CREF does. The collectors then stand at VCAS less a cascode VGS while the emitters are still low, so the VCE rises to 1.66 V at typ and fast, over the 1.5 V rows and the model's vce_max of 1.6 V. The pre-charge keeps CREF and VCAS together and the VCE at 1.32 V at most. The 200 ns row does not catch the removal, because the wake-up without the pre-charge is 75 ns to 91 ns, but the VCE rows do. At slow the run without the pre-charge stopped at 171.6 ns with a time step too small in a replica npn13G2, when the pulse ended, so its figures are missing.
 
-The review's runs with an ideal pre-charge gave 18 ns to 20 ns with a fast VCAS. The drawn bias on the extracted core takes 48 ns to 91 ns, because the combined loop of the pulse has not settled when the pulse ends at typ and slow, and the end of the pulse steps the output by a few LSB. The project's own row at 100 ns (wakeup_datasheet) would hold at every corner, but it is not added yet, because it asks for every corner under 80 ns first.
+The third review's runs of 64 schematic units, with an ideal pre-charge and VCAS fed 400 uA, gave 18 ns to 20 ns. The drawn bias on the extracted core takes 48 ns to 91 ns, because the combined loop of the pulse has not settled when the pulse ends at typ and slow, and the end of the pulse steps the output by a few LSB. The project's own row at 100 ns (wakeup_datasheet) would hold at every corner, but it is not added yet, because it asks for every corner under 80 ns first.
 
 ## 7. Crossings
 
-`python3 benches/bias_crossings.py` runs the same bench once, outside CI, at the crossings of kutsize/kit.py, on the extracted cells and with the kit's corner sections as signoff loads them. Every figure is within the project's limits there. The figures are given in the table below (its run on the tree committed with this document, 72 s on 8 cores).
+`python3 -m benches.bias.crossings` runs the same bench once, outside CI, at the crossings of kutsize/kit.py, on the extracted cells and with the kit's corner sections as signoff loads them. Every figure is within the project's limits there. The figures are given in the table below (its run on the tree committed with this document, 72 s on 8 cores).
 
 | Crossing | Full scale | Highest VCE, static | Highest VCE, wake-up | Replica VCE, wake-up | Wake-up | Phase margin | VB pole / crossover | Crossover | C_CREF | Least cascode margin | PD high |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ VCAS moves 3.8 mV and the reference's VCE 3.3 mV for each 1% of the ratio. The t
 
 The open items of the bias are listed below. Each stands in signoff/pending or is named here with its reason.
 
-- The bench's wake-up is 1.30 to 2.43 times kutsize cell's prediction from the drawn bias (section 5), against 0.75 to 1.25 at every corner. The row bias_wake_prediction judges it in `signoff run` as a stretch row, and the miss stands as kutsize:miss:wake_prediction. The waveforms of the typ and slow runs of that signoff run (wake.raw, read with bias_post.py's reader, outside CI) show where the extracted cells part from the prediction's inputs. CREF and VCAS start to rise 22 ns after PD falls, against the 15.6 ns (typ) and 17.3 ns (slow) of the schematic, and C_CREF is 372 fF against 238 fF at typ. The output enters its band at 44 ns (typ) and 48 ns (slow), overshoots to +2.1 LSB and +2.0 LSB while VCAS rises 30 mV and 54 mV past its final value, and falls to -1.15 LSB (typ) and -1.6 LSB (slow) when the pulse ends, against a predicted step of -0.27 LSB and -0.34 LSB. The node that holds back the start was not traced, and neither a prediction characterised on the extracted bias nor a change of the pulse was tried. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
+- The bench's wake-up is 1.30 to 2.43 times kutsize cell's prediction from the drawn bias (section 5), against 0.75 to 1.25 at every corner. The row bias_wake_prediction judges it in `signoff run` as a stretch row, and the miss stands as kutsize:miss:wake_prediction. The waveforms of the typ and slow runs of that signoff run (wake.raw, read with the bias post script's reader, outside CI) show where the extracted cells part from the prediction's inputs. CREF and VCAS start to rise 22 ns after PD falls, against the 15.6 ns (typ) and 17.3 ns (slow) of the schematic, and C_CREF is 372 fF against 238 fF at typ. The output enters its band at 44 ns (typ) and 48 ns (slow), overshoots to +2.1 LSB and +2.0 LSB while VCAS rises 30 mV and 54 mV past its final value, and falls to -1.15 LSB (typ) and -1.6 LSB (slow) when the pulse ends, against a predicted step of -0.27 LSB and -0.34 LSB. The node that holds back the start was not traced, and neither a prediction characterised on the extracted bias nor a change of the pulse was tried. The prediction takes the pulse's end and the output's step there from the schematic, while on the extracted cells the combined loop has not settled when the pulse ends.
 - The wake-up on the extracted cells, 48 ns to 91 ns, is two to three times that of the schematic (24 ns to 71 ns), so the datasheet's 100 ns row (wakeup_datasheet) is not added yet. That row is added only once the wake-up bench gives under 80 ns at every corner. The pulse is sized on the schematic; a longer pulse, or a replica whose level matches the reference's within 0.5 LSB, would let the loop settle inside it.
 - The run without the pre-charge transistor stopped at slow with a time step too small in a replica npn13G2 at the pulse's end, and the same stop was seen once at fast on an earlier draft of the layout. The bench with the pre-charge ran at every corner on this tree.
 - Newton's method does not converge on the extracted core under its bias with VCAS free, so the bench holds VCAS at DC with a 1 GH inductor at the value the wake-up run settled to. The held current is printed and stays under 1 nA.

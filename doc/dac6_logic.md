@@ -85,9 +85,9 @@ The figures below are those of CI at commit ecf3f3a (`signoff run signoff/dac6.t
 | logic_leak_avdd, inputs low / high | at most 200 nA | 8.08 / 7.92 | 17.73 / 15.81 | 9.00 / 8.76 | 108.23 / 102.91 |
 | logic_leak_dvdd, inputs low / high | at most 100 nA | 2.69 / 0.25 | 4.10 / 13.92 | 6.63 / 0.03 | 88.12 / 89.18 |
 
-benches/logic_codes.sp, typed out by benches/logic_codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic_codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
+benches/logic/codes.sp, typed out by benches/logic/codes.py, clocks in the codes 0 to 63 and then 0 and 63, one a period at 100 MHz, with D changing half a period before each rising CLK edge and 100 ps edges at the pins. Each gate pair drives its own extracted switch cell (dac6_switch_1, _2, _4 or _8), whose cascode carries the cell's current from an ideal sink with both outputs held at AVDD - 0.16 V, plus 10 fF for its line to the switch row. benches/logic/codes_post.py checks at 0.2 ns before each next edge that every gate shows its code (above 90% of AVDD for a high gate, below 10% for a low one), and counts the codes that do not. It takes the delay from the CLK pin crossing DVDD/2 to every gate crossing AVDD/2 on every edge where the gate changes, and the skew as the spread of the twenty gates' rising delays (DP on the step from 0 to 63, DN on the step from 63 to 0), and likewise falling. After the last code CLK stops, PD rises and every gate must be low 6 ns later, and 10 ns after PD falls the gates must show code 63 again.
 
-benches/logic_timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in two runs side by side of three groups each. A group moves one top bit, with the three bottom bits, over the other two top bits at 0 or at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder. For each direction of the move a group has three edges: a preset edge that loads the old code, a setup edge ahead of which the pins move to the new code, and a hold edge behind which they move back. D has then stood at the hold edge's old code for at least half a period plus 0.3 ns, and the bench fails if a setup time comes within two resolutions of that. A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs with every D edge 1.2 ns from the CLK edge and a CLK period of 3 ns. It must pass, and it gives each flip-flop's settled delay from the CLK pin. The six bisection steps that follow run with a period of the longest settled delay times 1.1, plus 0.3 ns, rounded up to 0.1 ns and kept between 2 ns and 3 ns, over a window that ends 0.3 ns inside half that period (1.2 ns at most). Each figure is the least passing offset, to one sixty-fourth of the window (37.5 ps with the 3 ns period of slow), and every search must have passed and failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
+benches/logic/timing.py finds setup and hold at each D pin, for a rising and a falling D, by a bisection of the D edge against the CLK edge at the pins. One step runs every search at once, in two runs side by side of three groups each. A group moves one top bit, with the three bottom bits, over the other two top bits at 0 or at 1, because the worst path of a search can run through the NAND or the NOR gates of the decoder. For each direction of the move a group has three edges: a preset edge that loads the old code, a setup edge ahead of which the pins move to the new code, and a hold edge behind which they move back. D has then stood at the hold edge's old code for at least half a period plus 0.3 ns, and the bench fails if a setup time comes within two resolutions of that. A setup test passes when each flip-flop that the search decides holds the new code 0.1 ns before the next edge and switched no more than 10% later than with D settled, and a hold test when each holds the old code without a crossing. The first step runs with every D edge 1.2 ns from the CLK edge and a CLK period of 3 ns. It must pass, and it gives each flip-flop's settled delay from the CLK pin. The six bisection steps that follow run with a period of the longest settled delay times 1.1, plus 0.3 ns, rounded up to 0.1 ns and kept between 2 ns and 3 ns, over a window that ends 0.3 ns inside half that period (1.2 ns at most). Each figure is the least passing offset, to one sixty-fourth of the window (37.5 ps with the 3 ns period of slow), and every search must have passed and failed at some step. Setup is the time from the D edge to the CLK edge, and hold from the CLK edge to a later D edge, both at the pins. The figures at every corner are given in the table below, in ns.
 
 | Pin | Edge | Setup typ | Setup slow | Setup fast | Setup hot | Hold typ | Hold slow | Hold fast | Hold hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -111,17 +111,17 @@ The top block's static bench is to change D at the largest setup time before the
 
 Every bench steps at most 100 ps, which keeps CI within its time. Against the same benches at most 50 ps apart (CI at commit 55a53f0, with the earlier form of the setup and hold bench), the CLK-to-gate delays come 30 ps to 43 ps later, the skews move by 22 ps at most, and setup and hold by one resolution at most (setup at typ 23 ps higher, hold at fast 22 ps higher, the other corners unchanged). A design run of the code bench at slow with 10 ps steps put the gate crossings of the first 60 ns 57 ps earlier than 100 ps steps and 9.5 ps earlier than 50 ps steps.
 
-benches/logic_leak.sp holds PD high, sets every D pin and CLK to 0 V and then to DVDD, and reads the AVDD and DVDD currents at an operating point with the gates open. The share of the 1000 nA power-down budget is 200 nA for the hv logic and 100 nA for the eight DVDD inverters.
+benches/logic/leak.sp holds PD high, sets every D pin and CLK to 0 V and then to DVDD, and reads the AVDD and DVDD currents at an operating point with the gates open. The share of the 1000 nA power-down budget is 200 nA for the hv logic and 100 nA for the eight DVDD inverters.
 
 ## 6. Checks of the figures
 
-The figures are compared with second measurements as in the table below. The two checks of benches/logic_checks.py ran at slow, outside CI, at commit fa23e47 and again at ecf3f3a with the same results, into build/reports/dac6_logic_checks.json (7 steps of two runs and 9 sweep points).
+The figures are compared with second measurements as in the table below. The two checks of benches/logic/checks.py (benches/logic_checks.py at those commits) ran at slow, outside CI, at commit fa23e47 and again at ecf3f3a with the same results, into build/reports/dac6_logic_checks.json (7 steps of two runs and 9 sweep points).
 
 | Figure | Second measurement | Result |
 |---|---|---|
 | decoder function (tests/test_logic_block.py) | the table's gates evaluated as logic for all 64 codes | every code gives its ten cells |
-| CLK-to-gate delay at slow (benches/logic_checks.py) | the sum of the characterised delays along the path of the longest delay: receiver rising, dac6_buf rising into four loads, flip-flop clock-to-Q and driver into four loads, each with the edge that the path takes | DN3 falling on the step from 0 to 63: 0.725 + 0.302 + 0.947 (Q rising) + 1.689 = 3.662 ns against 4.137 ns, ratio 0.885, accepted within 0.85 to 1.15; the swapped driver edge gives 0.68 and a factor of 2 0.44 or 1.77, but the swapped flip-flop edge (Q falling, 0.854 ns) gives 0.86 and passes. The sum is short because the clock buffer drives ten CLK pins and the driver an 8-unit switch gate, heavier than four loads of their own kind |
-| setup at slow (benches/logic_checks.py) | a sweep of the D edge of the search with the largest setup, nine offsets one resolution apart, the other searches at their least passing offsets | setup_d3_fall: the sweep fails at 0.900 ns and passes from 0.9375 ns on, which is the bisection's figure, accepted within one resolution (37.5 ps); the other edge of D3 is 0.525 ns |
+| CLK-to-gate delay at slow (benches/logic/checks.py) | the sum of the characterised delays along the path of the longest delay: receiver rising, dac6_buf rising into four loads, flip-flop clock-to-Q and driver into four loads, each with the edge that the path takes | DN3 falling on the step from 0 to 63: 0.725 + 0.302 + 0.947 (Q rising) + 1.689 = 3.662 ns against 4.137 ns, ratio 0.885, accepted within 0.85 to 1.15; the swapped driver edge gives 0.68 and a factor of 2 0.44 or 1.77, but the swapped flip-flop edge (Q falling, 0.854 ns) gives 0.86 and passes. The sum is short because the clock buffer drives ten CLK pins and the driver an 8-unit switch gate, heavier than four loads of their own kind |
+| setup at slow (benches/logic/checks.py) | a sweep of the D edge of the search with the largest setup, nine offsets one resolution apart, the other searches at their least passing offsets | setup_d3_fall: the sweep fails at 0.900 ns and passes from 0.9375 ns on, which is the bisection's figure, accepted within one resolution (37.5 ps); the other edge of D3 is 0.525 ns |
 | leakage at hot | a hand calculation from the cells' currents of doc/dac6_logic_cells.md, section 6: 10 drivers with PD high (24.9 nA), 10 flip-flops (19.5 nA), 8 receivers (34.2 nA AVDD, 87.8 nA to 89.2 nA DVDD), and 11 buffers, 9 inverters, 4 NAND and 4 NOR gates at the mean of their two input states (16.7 nA) | AVDD 95.3 nA against 108.2 nA (inputs low) and 102.9 nA (inputs high), 12% under; DVDD within 0.3 nA |
 | pattern check, delays and skew (tests/test_logic_codes_post.py) | made-up waveforms with known delays, one wrong gate, a gate at 0.899 and 0.901 of AVDD, and a gate left high in power-down | delays within 5 ps, every planted error counted once |
 | bisection (tests/test_logic_timing.py) | a made-up block whose searches pass above known thresholds | every threshold bracketed within one resolution, the worst taken in both orders |

@@ -44,7 +44,7 @@ The driver turns one flip-flop output into the gate pair of a switch pair. Two N
 
 ## 4. Delays
 
-The delays were measured by `python3 benches/logic_char.py --jobs 6`, the script of `make characterise` (32 runs, every deck of benches/logic at the four corners of the specification), on the netlists that `signoff extract` wrote from the layouts of commit 44be1b1. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
+The delays were measured at commit 44be1b1 by the script of `make characterise` with --jobs 6 (benches/logic_char.py then, benches/logic/char.py now), in 32 runs of every cell deck at the four corners of the specification, on the netlists that `signoff extract` wrote from that commit's layouts. Each input is driven through a copy of the same cell, so its edge is a real one, and the load is one or four copies of the same cell on the output, taken on their A input. The other input of dac6_nand2 is held high and that of dac6_nor2 low. Delays run from the input crossing AVDD/2 to the output crossing AVDD/2. The table below gives each arc at the slow corner (ss, 3.0 V, 125 C) and at typ (tt, 3.3 V, 27 C), in ns, rise and fall of the output.
 
 | Cell | Arc | 1 load, slow | 4 loads, slow | 1 load, typ | 4 loads, typ |
 |---|---|---|---|---|---|
@@ -59,9 +59,9 @@ The delays were measured by `python3 benches/logic_char.py --jobs 6`, the script
 
 On these arcs the fast corner (ff, 3.6 V, -40 C) is 23% to 30% faster than typ, and the hot corner (ff, 3.6 V, 125 C) lies within -4% to +7% of typ. build/reports/dac6_cells.json holds every figure at every corner.
 
-The driver's falling output always follows the other output's rise, so it is the slower edge by design. The higher of DP and DN never falls below 2.62 V during a transition at any corner with four loads (2.87 V with one), so the two switches are never off together. While PD is high, both outputs stay at or below 18 mV whatever A does, and both are below 10% of AVDD within 0.34 ns of PD rising at slow with one load (0.74 ns with four). A to DN is one stage shorter than A to DP, so the rising edges differ by 0.16 ns at slow. The falling output crosses AVDD/2 0.36 ns after the rising one at typ and 0.55 ns after it at slow (one load), so both switches of a pair conduct together for that long. The settling estimate of the plan assumed 50 ps of such overlap, so the overlap adds to the glitch area of dac6 and is to be measured there.
+The driver's falling output always follows the other output's rise, so it is the slower edge by design. The higher of DP and DN never falls below 2.62 V during a transition at any corner with four loads (2.87 V with one), so the two switches are never off together. While PD is high, both outputs stay at or below 18 mV whatever A does, and both are below 10% of AVDD within 0.34 ns of PD rising at slow with one load (0.74 ns with four). A to DN is one stage shorter than A to DP, so the rising edges differ by 0.16 ns at slow. The falling output crosses AVDD/2 0.36 ns after the rising one at typ and 0.55 ns after it at slow (one load), so both switches of a pair conduct together for that long. The third review found a settling time of 1.71 ns at slow from the gate edge with 100 ps edges and 50 ps of such overlap. The drawn driver's 0.36 ns to 0.55 ns is longer, so the glitch area that the overlap adds is to be measured on dac6, whose glitch row allows at most 2 pVs on the 31 to 32 carry.
 
-The input capacitance of every pin, from benches/logic/cap.sp in the same run, is given in the table below in fF. Each pin is read by a 1 V AC source at 1 MHz with the pin held at VSS and at its supply, and the figure is the mean of the two. Outputs are left open. The other input of dac6_nand2 is held high and that of dac6_nor2 low, D is read with CLK low, CLK with D low, A of the driver with PD low, and PD with A low.
+The input capacitance of every pin, from benches/logic/cells/cap.sp in the same run, is given in the table below in fF. Each pin is read by a 1 V AC source at 1 MHz with the pin held at VSS and at its supply, and the figure is the mean of the two. Outputs are left open. The other input of dac6_nand2 is held high and that of dac6_nor2 low, D is read with CLK low, CLK with D low, A of the driver with PD low, and PD with A low.
 
 | Cell | Pin | typ | slow | fast | hot |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ D of the flip-flop carries the open master's node behind its input gate, and A o
 
 ## 5. Flip-flop timing
 
-benches/logic/dff.sp drives CLK and D through a dac6_buf each and loads Q and QB with the A input of a dac6_driver, which follows the flip-flop in dac6. Clock-to-Q runs from CLK crossing AVDD/2 to Q crossing AVDD/2 with D settled long before. Setup and hold are found by a bisection of 12 steps over a 2 ns window in the deck. A D edge passes when Q still crosses AVDD/2 no more than 10% later than its settled clock-to-Q, and Q and QB hold the captured value 0.4 periods after the edge. Setup is the least time from the D edge to the CLK edge that passes, and hold the least time from the CLK edge to a later D edge that passes, each the worse of a rising and a falling D. The final bracket is 0.49 ps wide against a resolution of 1 ps, and every search converged at every corner. The figures are given in the table below, in ns, from the same run as section 4.
+benches/logic/cells/dff.sp drives CLK and D through a dac6_buf each and loads Q and QB with the A input of a dac6_driver, which follows the flip-flop in dac6. Clock-to-Q runs from CLK crossing AVDD/2 to Q crossing AVDD/2 with D settled long before. Setup and hold are found by a bisection of 12 steps over a 2 ns window in the deck. A D edge passes when Q still crosses AVDD/2 no more than 10% later than its settled clock-to-Q, and Q and QB hold the captured value 0.4 periods after the edge. Setup is the least time from the D edge to the CLK edge that passes, and hold the least time from the CLK edge to a later D edge that passes, each the worse of a rising and a falling D. The final bracket is 0.49 ps wide against a resolution of 1 ps, and every search converged at every corner. The figures are given in the table below, in ns, from the same run as section 4.
 
 | Figure | typ | slow | fast | hot |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ A 10-bit pattern was captured without error at every corner. Hold is positive fo
 
 ## 6. Leakage
 
-benches/logic/leak.sp reads the supply current of each cell, fed from a source of its own, with every input low and with every input high. The combinational cells are read at an operating point. The flip-flop is read at the end of a transient, after a rising CLK edge has set its state, and the driver is also read with PD high and A low, the state that it holds in power-down. The hot corner (ff, 3.6 V, DVDD 1.32 V, 125 C) gives the currents in the table below, in nA, from the same run as section 4.
+benches/logic/cells/leak.sp reads the supply current of each cell, fed from a source of its own, with every input low and with every input high. The combinational cells are read at an operating point. The flip-flop is read at the end of a transient, after a rising CLK edge has set its state, and the driver is also read with PD high and A low, the state that it holds in power-down. The hot corner (ff, 3.6 V, DVDD 1.32 V, 125 C) gives the currents in the table below, in nA, from the same run as section 4.
 
 | Cell | Inputs low | Inputs high |
 |---|---|---|
@@ -107,13 +107,13 @@ benches/logic/leak.sp reads the supply current of each cell, fed from a source o
 | dac6_rx, AVDD | 4.27 | 4.15 |
 | dac6_rx, DVDD | 10.98 | 11.15 |
 
-Ten drivers, ten flip-flops and eight receivers draw 81 nA from AVDD at hot, inside the 200 nA that the leakage split gives the hv logic, level shifters and drivers. The eight receivers' DVDD inverters draw 88 nA with every input low and 89 nA with every input high, inside their 100 nA share. Their devices are wider than the minimum that the leakage split assumed, for the receiver's delay (section 7).
+Ten drivers, ten flip-flops and eight receivers draw 81 nA from AVDD at hot, inside the 200 nA that the leakage split gives the hv logic, level shifters and drivers. The eight receivers' DVDD inverters draw 88 nA with every input low and 89 nA with every input high, inside their 100 nA share. They stay inside it although their devices are wider than the minimum, because at minimum width the receiver is too slow (section 7).
 
 ## 7. Receiver
 
 dac6_rx turns a DVDD-level input into an AVDD-level output. The inverter XIdn and XIdp on DVDD (sg13_lv_nmos 1.2 um, L = 0.13 um, and sg13_lv_pmos 8 um in four fingers, L = 0.5 um) gives AB. These are wider than the minimum, because at minimum width the receiver took 2.8 ns to 3.3 ns at slow. The PMOS is the widest that keeps the receiver's DVDD leakage at hot under 12.5 nA, its share of the 100 nA of eight DVDD inverters. The pull-downs XMn1 (14 um, gate A) and XMn2 (16 um, gate AB) are sg13_hv_nmos with a gate drive of DVDD only, 22 uA/um at the slow corner. Each node of the cross-coupled pair, OB and O, is pulled up by a PMOS gated by the other node (XMp1, 1.5 um, and XMp2, 5 um) in series with an enable PMOS (XMe1, 3 um, and XMe2, 6 um). The enables are driven by a side chain, E and EB, from the first output inverter. They open before their node must rise and shut once it has risen, so a pull-down meets only the 0.3 um x 1 um keeper (XMk1, XMk2) that holds the node, and the pull-ups can be strong. The output inverters XIo1 (O to OI) and XIo2 (OI to Y) drive the load.
 
-The bench benches/rx.sp drives the extracted receiver with an ideal 100 MHz square wave from 0 V to DVDD with 100 ps edges and loads it with the input of a dac6_buf, whose input draws 1.5% more charge per edge than the CLK pin of dac6_dff. Delays and duty cycle are read on the eighth period, and benches/rx_post.py counts the input edges of the run that Y does not follow within half a period. signoff judges the rows in the table below at the four corners on the extracted netlist (`signoff run signoff/dac6.toml` at commit 44be1b1).
+The bench benches/rx/bench.sp drives the extracted receiver with an ideal 100 MHz square wave from 0 V to DVDD with 100 ps edges and loads it with the input of a dac6_buf, whose input draws 1.5% more charge per edge than the CLK pin of dac6_dff. Delays and duty cycle are read on the eighth period, and benches/rx/post.py counts the input edges of the run that Y does not follow within half a period. signoff judges the rows in the table below at the four corners on the extracted netlist (`signoff run signoff/dac6.toml` at commit 44be1b1).
 
 | Row | Limit | typ | slow | fast | hot |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ The bench benches/rx.sp drives the extracted receiver with an ideal 100 MHz squa
 | rx_duty | 40% to 60% | 49.92 | 50.10 | 49.81 | 49.77 |
 | rx_missed | 0 | 0 | 0 | 0 | 0 |
 
-The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget at slow, and it is missed at slow by 0.23 ns. The delay rows are stretch rows, and the miss is listed as kutsize:miss:rx_delay. The falling edge passes four stages (AB 118 ps, O 278 ps, OI 215 ps and Y 100 ps at slow, read with the DVDD PMOS at 10 um), and the pull-down of O is the slow one, with about 40 fF on O, 16 fF of it wiring. The sizing attempts are listed in the table below, each at slow on the extracted receiver and load, rise and fall, from design runs of benches/rx.sp whose scripts were not kept.
+The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget at slow, and it is missed at slow by 0.23 ns. The delay rows are stretch rows, and the miss is listed as kutsize:miss:rx_delay. The falling edge passes four stages (AB 118 ps, O 278 ps, OI 215 ps and Y 100 ps at slow, read with the DVDD PMOS at 10 um), and the pull-down of O is the slow one, with about 40 fF on O, 16 fF of it wiring. The sizing attempts are listed in the table below, each at slow on the extracted receiver and load, rise and fall, from design runs of the receiver bench whose scripts were not kept.
 
 | Attempt | Delay at slow |
 |---|---|
@@ -136,7 +136,7 @@ The 0.5 ns delay limit is the receiver's share of the 1.5 ns CLK-to-gate budget 
 | the same with XMe1 gated by OB and no EB inverter | 0.77 ns |
 | the same with keepers of L = 2 um | 0.75 ns |
 
-The crossings ran once outside CI, by `python3 benches/rx_crossings.py` at commit 44be1b1, on the same bench and the extracted receiver and load at the MOS corners ss, ff, sf and fs, at -40 C and 125 C, with AVDD 3.6 V and DVDD 1.08 V (hl) and with AVDD 3.0 V and DVDD 1.32 V (lh), all with typical passives. build/reports/rx_crossings.json holds the run, and its results are given in the table below.
+The crossings ran once outside CI, by the receiver's crossings script at commit 44be1b1 (now `python3 -m benches.rx.crossings`), on the same bench and the extracted receiver and load at the MOS corners ss, ff, sf and fs, at -40 C and 125 C, with AVDD 3.6 V and DVDD 1.08 V (hl) and with AVDD 3.0 V and DVDD 1.32 V (lh), all with typical passives. build/reports/rx_crossings.json holds the run, and its results are given in the table below.
 
 | Crossing | MOS | Temperature | AVDD / DVDD | Rise, ns | Fall, ns | Duty, % | Missed of 20 |
 |---|---|---|---|---|---|---|---|
