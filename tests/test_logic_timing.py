@@ -229,7 +229,7 @@ def test_a_run_that_ngspice_aborts_fails_the_step(tmp_path, stand_in, code):
     with pytest.raises(timing.TimingError) as error:
         timing.simulate(folders, ["step deck\n.end\n"] * 2)
     for folder in folders:
-        assert f"ngspice aborted the run at 'doAnalyses: TRAN:  Timestep too small" in str(error.value)
+        assert "ngspice aborted the run at 'doAnalyses: TRAN:  Timestep too small" in str(error.value)
         assert str(folder / "run.log") in str(error.value)
         assert "simulation(s) aborted" in (folder / "run.log").read_text()
     assert (f"ngspice ended with {code}" in str(error.value)) is bool(code)

@@ -50,9 +50,11 @@ def test_truncated_deck_fails_the_run(tmp_path):
         spice.run(deck, tmp_path / "truncated", Kit("ihp-sg13g2"))
 
 
+# the abort line alone, so that its own pattern is what fails the run
+@pytest.mark.parametrize("lines", [ABORTED_RUN, 'echo "tran simulation(s) aborted"\n'], ids=["step", "abort"])
 @pytest.mark.parametrize("code", [0, 1])
-def test_a_run_that_ngspice_aborts_fails_with_its_log(tmp_path, stand_in, code):
-    stand_in(ABORTED_RUN + 'echo "tap = 0.75"\n' + f"exit {code}\n")
+def test_a_run_that_ngspice_aborts_fails_with_its_log(tmp_path, stand_in, code, lines):
+    stand_in(lines + 'echo "tap = 0.75"\n' + f"exit {code}\n")
     with pytest.raises(spice.SpiceError, match=str(tmp_path / "aborted" / "ngspice.out")):
         spice.run(DIVIDER.format(extra=""), tmp_path / "aborted", Kit("ihp-sg13g2"))
     assert "simulation(s) aborted" in (tmp_path / "aborted" / "ngspice.out").read_text()
