@@ -8,7 +8,7 @@ IREF enters a cascoded diode stack (XMN0b over XMN0), so the IREF pin sits two V
 
 VCAS sets every collector 0.25 V above VB. A follower copy XMF2 (gate CREF) puts VL one VGS below CREF, next to VB. XMPc feeds 20 uA into VCAS. That current runs down through the diode-connected replica cascode XMCr (16 um, the cascode of one unit) and through the rppd XRl (0.5 um x 24 um, about 12.5 kohm) from X to VL, so X sits 0.25 V above VL and VCAS one cascode VGS above X. XMNL sinks 40 uA from VL. Every node of this chain is a low impedance, so a 1% error in the ratio of XMPc moves VCAS by only 3.8 mV (section 8).
 
-When PD falls, an inverter gives PDB, and a one-shot starts a pulse. The one-shot is 13 rppd segments (0.5 um x 19.39 um each, about 130 kohm in series) into a 20 um x 20 um cmim, three inverters and a NAND. The pulse PB (active low) lasts about 50 ns at typ. Its inverted copy PL and the delayed copy PBL switch the helpers of the pulse on after PB, and off after PB at its end, so that the pass switches open before the sources behind them stop. During the pulse:
+When PD falls after a long power-down, an inverter gives PDB, and a one-shot starts a pulse. The one-shot is 13 rppd segments (0.5 um x 19.39 um each, about 130 kohm in series) into a 20 um x 20 um cmim, three inverters and a NAND. The pulse PB (active low) lasts about 50 ns at typ. The one-shot's capacitor discharges through the same resistor chain while PD is high, so after a power-down of 60 ns or less the pulse is missing or only a few ns long, and the wake-up rests on the main loop alone. PB's inverted copy PL and the delayed copy PBL switch the helpers of the pulse on after PB, and off after PB at its end, so that the pass switches open before the sources behind them stop. During the pulse:
 
 - the pre-charge transistor XMPre joins CREF to CR2, the CREF of a replica loop of four units (XQ1 to XQ4, drawn as dac6_unit tiles) that XMPp feeds 80 uA. The replica's units sit under a diode-connected cascode XMCp on CR2, so their VCE stays near VBE without waiting for VCAS, and their base VB2 has a follower XMFp and a 20 uA sink of its own. CREF and VB then charge with 100 uA in all, five times the current of IREF alone;
 - XMPvc joins VCAS to VCB, a strong copy of the VCAS replica (XMCb, 208 um, fed about 260 uA by XMPb, with its own rppd XRb and the follower XMF3 on CR2). VCB follows CR2, which rises before CREF, so VCAS leads CREF and the reference cascode is never starved;
@@ -23,7 +23,7 @@ The ports of dac6_bias are listed in the table below. Each is labelled on Metal4
 
 | Port | Direction | Function |
 |---|---|---|
-| IREF | input | 20 uA reference current, sourced into the pin while PD is low |
+| IREF | input | 20 uA reference current, sourced into the pin while PD is low, with up to 1 pF on the pin |
 | CREF | inout | drain of the core's reference cascode, the loop's dominant node |
 | VB | output | base net of every unit of the core |
 | VCAS | output | gate of every cascode of the core |
@@ -93,7 +93,7 @@ The figures below come from `signoff sim signoff/dac6.toml bias` on the extracte
 | Predicted wake-up, kutsize cell (ns) | 29.1 | 70.3 | 25.6 | 29.8 |
 | Wake-up over predicted | 2.43 | 1.30 | 1.87 | 1.67 |
 
-The project's rows on these figures (signoff/dac6.toml) hold at every corner: full scale 1.134 mA to 1.386 mA, VCE under 1.5 V static and during wake-up, wake-up at most 200 ns, a phase margin of at least 60 degrees, a VB pole at least four times the crossover, every cascode's VDS - VDSsat above 0, and at most 1000 nA with PD high. The bench also prints its wake-up over kutsize cell's prediction at the same corner, and the row bias_wake_prediction asks for 0.75 to 1.25 at every corner. It misses at every corner, with 2.43 at typ, 1.30 at slow, 1.87 at fast and 1.67 at hot (the last row of the table, from the whole `signoff run` of .ci/run at commit bf24ba2). The row is a stretch row that gates nothing, because the locked pending list holds no row for it and `signoff lock` refuses one, so the miss stands as kutsize:miss:wake_prediction.
+The project's rows on these figures (signoff/dac6.toml) hold at every corner: full scale 1.134 mA to 1.386 mA, VCE under 1.5 V static and during wake-up, wake-up at most 200 ns with an ideal IREF step and no capacitance on the pin, a phase margin of at least 60 degrees, a VB pole at least four times the crossover, every cascode's VDS - VDSsat above 0, and at most 1000 nA with PD high. With 1 pF on the pin the wake-up fails the 200 ns row at typ. The wake-up figures follow a long power-down. After a PD high time of 30 ns or 60 ns the one-shot gives no pulse, and the wake-up is longer. The bench also prints its wake-up over kutsize cell's prediction at the same corner, and the row bias_wake_prediction asks for 0.75 to 1.25 at every corner. It misses at every corner, with 2.43 at typ, 1.30 at slow, 1.87 at fast and 1.67 at hot (the last row of the table, from the whole `signoff run` of .ci/run at commit bf24ba2). The row is a stretch row that gates nothing, because the locked pending list holds no row for it and `signoff lock` refuses one, so the miss stands as kutsize:miss:wake_prediction.
 
 The crossover was checked against the hand figure Gm x follower gain / (2 pi C_CREF), with Gm = 1 / (R + VT / I), on the committed schematics at typ (tests/test_bias_loop.py): 26.5 MHz against 25.4 MHz. The pulse was checked against 13 x R_segment x C x ln 2 there too: 51.0 ns against 54.3 ns.
 
@@ -125,7 +125,7 @@ The third review's runs of 64 schematic units, with an ideal pre-charge and VCAS
 
 ## 7. Crossings
 
-`python3 -m benches.bias.crossings` runs the same bench once, outside CI, at the crossings of kutsize/kit.py, on the extracted cells and with the kit's corner sections as signoff loads them. Every figure is within the project's limits there. The figures are given in the table below (its run on the tree committed with this document, 72 s on 8 cores).
+`python3 -m benches.bias.crossings` runs the same bench once, outside CI, at the crossings of kutsize/kit.py, on the extracted cells and with the kit's corner sections as signoff loads them. Every figure is within the project's limits there, on this bench, whose switch gates stay on through PD. With the switch gates driven by dac6_logic, the wake-up at ff_wcs_cold fails the 1.5 V VCE row (kutsize:crossing:vce_wake_ff_wcs_cold). The figures are given in the table below (its run on the tree committed with this document, 72 s on 8 cores).
 
 | Crossing | Full scale | Highest VCE, static | Highest VCE, wake-up | Replica VCE, wake-up | Wake-up | Phase margin | VB pole / crossover | Crossover | C_CREF | Least cascode margin | PD high |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -160,3 +160,5 @@ The open items of the bias are listed below. Each stands in signoff/pending or i
 - Newton's method does not converge on the extracted core under its bias with VCAS free, so the bench holds VCAS at DC with a 1 GH inductor at the value the wake-up run settled to. The held current is printed and stays under 1 nA.
 - The pulse's mirrors (XMN2, XMP0b, XMP3, XMN3) draw 80 uA while the bias is active, of the bias's 280 uA, so that PG2 and NB2 are ready when the pulse starts.
 - The crossings were run once outside CI (section 7); no row gates them.
+- The wake-up holds 200 ns only with an ideal IREF step and no capacitance on the pin. With 1 pF on the pin, which the pin admits, the wake-up fails the 200 ns row at typ. The row stays open as dac6:spec:wakeup.
+- The wake-up figures of section 5 follow a long power-down. The one-shot's capacitor discharges through its resistor chain while PD is high, so after a PD high time of 30 ns or 60 ns the one-shot gives no pulse, and the wake-up rests on the main loop alone and is longer. No bench of the project wakes the bias after a short power-down.

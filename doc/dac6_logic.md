@@ -130,7 +130,7 @@ The leakage sum takes the gates at the mean of their two input states, not at th
 
 ## 7. Misses
 
-The CLK-to-gate delay misses its budget of 1.5 ns at slow by 2.6 ns (stretch row logic_clk_to_gate, listed as kutsize:miss:clk_to_gate). The longest path is CLK to DN3 falling as C3 turns on: the receiver (0.73 ns), the clock buffer, the flip-flop (0.95 ns) and the driver's falling output, which waits for the other output to rise so that the two switches are never off together, into the gate of an 8-unit switch. Together with the 1.45 ns that the output pole needs, 4.1 ns leaves no room in the 5 ns settling row of the specification, so the top block is to measure the settling before the cells are changed. Faster cells (a driver whose falling output does not wait for the full rise of the other, a stronger clock-to-Q) or a new split of the settling time are needed.
+The CLK-to-gate delay misses its budget of 1.5 ns at slow by 2.6 ns (stretch row logic_clk_to_gate, listed as kutsize:miss:clk_to_gate). With it, the full-scale step of dac6 fails the specification's 5 ns settling at slow. The longest path is CLK to DN3 falling as C3 turns on: the receiver (0.73 ns), the clock buffer, the flip-flop (0.95 ns) and the driver's falling output, which waits for the other output to rise so that the two switches are never off together, into the gate of an 8-unit switch. Together with the 1.45 ns that the output pole needs, 4.1 ns leaves no room in the 5 ns settling row of the specification, so the top block is to measure the settling before the cells are changed. Faster cells (a driver whose falling output does not wait for the full rise of the other, a stronger clock-to-Q) or a new split of the settling time are needed.
 
 The skew among the twenty gates exceeds 0.3 ns on both edges at slow and on the falling edge at typ and hot (stretch rows logic_skew_rise and logic_skew_fall, listed as kutsize:miss:gate_skew). One driver cell drives gates of 1 to 8 units, so the binary cells switch earlier than the unary ones, and DN comes one stage sooner than DP.
 

@@ -115,7 +115,7 @@ The emitter degeneration divides the base-emitter terms by 1 + gm R, so one npn1
 
 ## 9. Wake-up
 
-When PD falls, IREF starts and charges the mirror nodes of dac6_bias (IREF, NB, PG, PG2, NB2) in about 15 ns. The one-shot (13 rppd segments into a 20 um x 20 um cmim, three inverters and a NAND) holds PB low for 40 ns to 67 ns. During the pulse XMPre joins CREF to CR2, the CREF of a replica loop of four units, so that the replica's drive XMPp (80 uA) and IREF's copy XMPref (20 uA) charge CREF together, and the follower XMF takes VB up from AVDD behind it. VCAS is driven at the same time from VCB, the diode-connected replica XMCb, through XMPvc, with XMPb's current of about 260 uA. At the end of the pulse the replica and the VCAS path are switched off, and the output steps by the replica's residual error and the charge that the switches inject. The reference loop removes the step with the time constant tau = C_CREF / G, where G is the loop's admittance at CREF. The array's base charge of section 8 is not part of the pre-charge, because the follower draws it from AVDD.
+When PD falls after a long power-down, IREF starts and charges the mirror nodes of dac6_bias (IREF, NB, PG, PG2, NB2) in about 15 ns. The one-shot (13 rppd segments into a 20 um x 20 um cmim, three inverters and a NAND) holds PB low for 40 ns to 67 ns. During the pulse XMPre joins CREF to CR2, the CREF of a replica loop of four units, so that the replica's drive XMPp (80 uA) and IREF's copy XMPref (20 uA) charge CREF together, and the follower XMF takes VB up from AVDD behind it. VCAS is driven at the same time from VCB, the diode-connected replica XMCb, through XMPvc, with XMPb's current of about 260 uA. At the end of the pulse the replica and the VCAS path are switched off, and the output steps by the replica's residual error and the charge that the switches inject. The reference loop removes the step with the time constant tau = C_CREF / G, where G is the loop's admittance at CREF. The array's base charge of section 8 is not part of the pre-charge, because the follower draws it from AVDD.
 
 `kutsize cell` characterises the schematic named by `--bias` (cells/dac6_bias.spice by default) on the committed core schematic (dac6_core and the cells it uses) at every corner and crossing of section 6. Every DP is at AVDD and every DN at VSS, each output has 250 ohm to AVDD, 20 uA flows into IREF and PD is low. Each corner takes three ngspice runs, which are given in the table below.
 
